@@ -11,9 +11,9 @@ xr2n2 r2n1 r2n2 vss sky130_fd_pr__res_high_po w=0.69 l=137
 xr2n3 r2n2 r2n3 vss sky130_fd_pr__res_high_po w=0.69 l=137
 xr2n4 r2n3 int2n vss sky130_fd_pr__res_high_po w=0.69 l=137
 
-* C2, differential, the preamp gates add the rest of the 18 pF
-xc2a int2p int2n sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4 ; a2 = Ts/(2 R2 (C2+Cf2)) near 0.02
-xc2b int2n int2p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
+* C2, 36 pF differential with the preamp gates
+xc2a int2p int2n sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9 ; a2 = Ts/(2 R2 (C2+Cf2)) near 0.010 for 87 dB SQNR with dither
+xc2b int2n int2p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9
 
 * Cf2, 37 fF, antiparallel halves
 xcf2a cf2a cf2b sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 ; k2 = 2 R2 Cf2 / Ts = 0.10

@@ -1,0 +1,65 @@
+dsm input noise, .noise with the switched capacitors replaced by their noiseless equivalents
+.param fs=4.096meg ts={1/fs} vcm=0.9
+
+* SUPPLY, REFERENCES AND BIAS
+vdd vdd 0 {vdd}
+vrefp refp 0 {vcm+dvref/2}
+vrefn refn 0 {vcm-dvref/2}
+ibias vdd ibias 1u
+
+* INPUT
+vcmn inns 0 {vcm}
+vd inps inns dc 0 ac 1
+rinp inps vinp 10
+rinn inns vinn 10
+
+* Switches held open in normal mode: no phase runs during .noise
+vp1 p1 0 0
+vp2 p2 0 0
+vp1b p1b 0 {vdd}
+vp2b p2b 0 {vdd}
+vdd1 d 0 {vdd}
+vdb db 0 0
+.include bench/trim_code.spice
+
+* BLOCKS
+xbias ibias ig1 ipre vdd 0 bias
+rpre ipre 0 500k
+xrefsw p1 p1b p2 p2b d db test refp refn vinp vinn r1p r1n int1p int1n cf1a cf1b int2p int2n cf2a cf2b vdd 0 refsw
+xint1 int1p int1n cf1a cf1b 0 int1
+xcore r1p r1n int1p int1n g1p g1n ig1 t7 t6 t5 t4 t3 t2 t1 t0 test vdd 0 core
+xint2 g1p g1n int2p int2n cf2a cf2b 0 int2
+* Preamp gate load on int2 (estimate from the comparator bench)
+cpre int2p int2n 5p
+
+* SWITCHED CAPACITOR EQUIVALENTS, noiseless
+rsc1 int1p int1n 300k noisy=0
+rsc2 int2p int2n 6.6meg noisy=0
+
+* CF1 AND CF2 REPLICAS for the corner's Ts/Cf
+vcf1 cf1s 0 dc 0 ac 0
+xcf1a cf1s 0 sky130_fd_pr__cap_mim_m3_1 w=14.11 l=14.11
+xcf1b 0 cf1s sky130_fd_pr__cap_mim_m3_1 w=14.11 l=14.11
+vcf2 cf2s 0 dc 0 ac 0
+xcf2a cf2s 0 sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
+xcf2b 0 cf2s sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
+
+.control
+alter vcf1 acmag = 1
+alter vcf2 acmag = 1
+alter vd acmag = 0
+ac lin 1 1meg 1meg
+let cf1 = imag(-i(vcf1))/(2*pi*1e6)
+let cf2 = imag(-i(vcf2))/(2*pi*1e6)
+let rsc1 = {ts}/cf1
+let rsc2 = {ts}/cf2
+alter rsc1 resistance = $&rsc1
+alter rsc2 resistance = $&rsc2
+alter vcf1 acmag = 0
+alter vcf2 acmag = 0
+alter vd acmag = 1
+noise v(int2p,int2n) vd dec 20 1 4k
+setplot noise1
+wrdata inoise.txt inoise_spectrum
+.endc
+.end

@@ -1,0 +1,18 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from tools.figures import emit
+from tools.measure import read_wrdata, integrate_noise
+
+
+def main():
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    frequency, (density,) = read_wrdata(run / "inoise.txt", 1)
+    emit("noise_uvrms", integrate_noise(frequency, density, 1.0, 4000.0), 1e6)
+
+
+if __name__ == "__main__":
+    main()

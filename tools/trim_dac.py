@@ -1,0 +1,23 @@
+from tools.measure import interpolate_null
+
+
+def corrections(xlow, xhigh, y128low, y128high, y0, y127, y255):
+    # CORRECTION AT EACH CODE
+    # A code's correction is the input it adds, the negative of the null input.
+    slope = (y128high - y128low) / (xhigh - xlow)
+    if slope == 0:
+        raise ValueError("G1 output does not follow the input")
+    null128 = interpolate_null(xlow, y128low, xhigh, y128high)
+    return {0: y0 / slope, 127: y127 / slope, 128: -null128, 255: y255 / slope}
+
+
+def dac_figures(correction):
+    middle = (correction[127] + correction[128]) / 2
+    up = correction[255] - middle
+    down = middle - correction[0]
+    return {
+        "span_mv": min(up, down) * 1e3,
+        "step_uv": (correction[255] - correction[0]) / 255 * 1e6,
+        "carry_uv": (correction[128] - correction[127]) * 1e6,
+        "zero_uv": middle * 1e6,
+    }
