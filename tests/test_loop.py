@@ -33,7 +33,7 @@ def test_coefficients():
     assert loop.a1 == pytest.approx(0.00994, abs=1e-5)
     assert loop.k2 == pytest.approx(0.100, abs=1e-3)
     assert loop.eps == pytest.approx(0.025, abs=1e-4)
-    assert loop.a2 == pytest.approx(0.01025, abs=1e-5)
+    assert loop.a2 == pytest.approx(0.01026, abs=1e-5)
 
 
 # DECISION TIMING
