@@ -59,6 +59,8 @@ xcfb 0 cfs sky130_fd_pr__cap_mim_m3_1 w=14.11 l=14.11
 * Start near the settled state, not with Vin across C1
 .ic v(xdut.int1p)={vcm} v(xdut.int1n)={vcm}
 
+.csparam tsc={ts} nskipc={nskip} ncycc={ncyc} vdiffc={vdiff} vddc={vdd} refpc={vcm+dvref/2} refnc={vcm-dvref/2} dvrefc={dvref}
+
 .control
 save v(bs) v(clk) v(xdut.int1p) v(xdut.int1n) i(vdd) i(vrefp) i(vrefn) i(vr1) i(vcf)
 op
@@ -67,13 +69,14 @@ set r1 = $&r1
 ac lin 1 1meg 1meg
 let cf1 = imag(-i(vcf))/(2*pi*1e6)
 set cf1 = $&cf1
-tran 0.2n {ncyc*ts} 0 2n
-let t0 = {nskip}*{ts}
-let t1 = {ncyc}*{ts}
+let tstop = ncycc*tsc
+tran 0.2n $&tstop 0 2n
+let t0 = nskipc*tsc
+let t1 = ncycc*tsc
 meas tran idd avg i(vdd) from=$&t0 to=$&t1
 meas tran irefp avg i(vrefp) from=$&t0 to=$&t1
 meas tran irefn avg i(vrefn) from=$&t0 to=$&t1
-let power = (abs(idd)*{vdd} + abs(irefp*{vcm+dvref/2}) + abs(irefn*{vcm-dvref/2}))*1e6
+let power = (abs(idd)*vddc + abs(irefp*refpc) + abs(irefn*refnc))*1e6
 echo "power_uw = $&power"
 let v1 = v(xdut.int1p)-v(xdut.int1n)
 meas tran v1max max v1 from=$&t0 to=$&t1
@@ -83,12 +86,12 @@ echo "g1_in_pp_mv = $&swing"
 wrdata bs.txt v(bs)
 let r1_ohm = $r1
 let cf1_f = $cf1
-let vin_v = {vdiff}
-let ts_s = {ts}
-let dvref_v = {dvref}
-let nskip = {nskip}
-let ncyc = {ncyc}
-let supply_v = {vdd}
+let vin_v = vdiffc
+let ts_s = tsc
+let dvref_v = dvrefc
+let nskip = nskipc
+let ncyc = ncycc
+let supply_v = vddc
 print r1_ohm cf1_f vin_v ts_s dvref_v nskip ncyc supply_v > values.txt
 .endc
 .end

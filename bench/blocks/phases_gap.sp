@@ -1,4 +1,4 @@
-* phases_gap: non-overlap gap at the switch gates and supply current of phases and refsw
+Phases non-overlap gap
 .param tck=244.140625n
 .param vcm2={vdd-0.35}
 
@@ -15,12 +15,12 @@ rrefp refpsrc refp 10
 vrefn refnsrc 0 0.45
 rrefn refnsrc refn 10
 
-* CLOCK, rising at 10 ns
+* CLOCK, RISING AT 10 NS
 vclk clksrc 0 pulse(0 {vdd} 10n 0.5n 0.5n {tck/2-0.5n} {tck})
 xck1 clksrc clkm vdrv 0 benchinv
 xck2 clkm clk vdrv 0 benchinv
 
-* DECISION, toggling every cycle 20 ns after the falling clock edge
+* DECISION, TOGGLING 20 NS AFTER EVERY FALLING CLOCK EDGE
 vd dsrc 0 pulse(0 {vdd} {10n+tck/2+20n} 0.5n 0.5n {tck-0.5n} {2*tck})
 vdb dbsrc 0 pulse({vdd} 0 {10n+tck/2+20n} 0.5n 0.5n {tck-0.5n} {2*tck})
 xd1 dsrc dm vdrv 0 benchinv
@@ -53,7 +53,8 @@ xi2 g1p g1n int2p int2n cf2a cf2b 0 int2
 save clk p1 p1b p2 p2b xrs.g1n xrs.g1p xrs.g0n xrs.g0p i(vdd)
 tran 20p 2.5u 0 50p
 
-* any phase 1 or phase 2 gate on, as a level above vdd/2
+* PHASE ACTIVITY
+* The highest of a phase's gate drives (pfet gates inverted) crosses vdd/2 when its first switch turns on and its last one off.
 let vh = vsup/2
 let a1 = v(xrs.g1n)
 let b1 = vsup - v(xrs.g1p)
@@ -66,7 +67,7 @@ let a2 = v(p2)
 let b2 = vsup - v(p2b)
 let on2 = (a2 + b2 + abs(a2 - b2))/2
 
-* gaps over cycles 2 to 9
+* GAPS, CYCLES 2 TO 9
 let gmin = 1
 let gmax = 0
 let nbad = 0
@@ -104,7 +105,7 @@ foreach k 2 3 4 5 6 7 8 9
   end
 end
 
-* supply over cycles 2 to 9
+* SUPPLY, CYCLES 2 TO 9
 let t1 = 10n + period
 let t2 = t1 + 8*period
 meas tran ivdd avg i(vdd) from=$&t1 to=$&t2
