@@ -44,6 +44,8 @@ vcf2 cf2s 0 dc 0 ac 0
 xcf2a cf2s 0 sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
 xcf2b 0 cf2s sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
 
+.csparam tsc={ts}
+
 .control
 alter vcf1 acmag = 1
 alter vcf2 acmag = 1
@@ -51,14 +53,14 @@ alter vd acmag = 0
 ac lin 1 1meg 1meg
 let cf1 = imag(-i(vcf1))/(2*pi*1e6)
 let cf2 = imag(-i(vcf2))/(2*pi*1e6)
-let rsc1 = {ts}/cf1
-let rsc2 = {ts}/cf2
+let rsc1 = tsc/cf1
+let rsc2 = tsc/cf2
 alter rsc1 resistance = $&rsc1
 alter rsc2 resistance = $&rsc2
 alter vcf1 acmag = 0
 alter vcf2 acmag = 0
 alter vd acmag = 1
-noise v(int2p,int2n) vd dec 20 1 4k
+noise v(int2p,int2n) vd dec 20 1 5k
 setplot noise1
 wrdata inoise.txt inoise_spectrum
 .endc

@@ -1,0 +1,63 @@
+Design notes
+============
+
+Failures met while designing, each with its cause and the fix that went in.
+Figures are from the schematic unless a note says otherwise.
+
+Trim DAC carry step a third of a code
+-------------------------------------
+
+The first ``g1_gain`` run gave a 127-to-128 step of 20 uV at G1's input where
+67 uV was expected. Each bit's steering switch was one minimum device, so the
+MSB's switch carried 128 times the current of the LSB's and its source sat
+0.17 V lower. The 100 um2 units then saw different drain voltages, and their
+drain-induced change of about 1.8% across the bits ate most of a code at the
+carry. The steering switches now scale with the bit (``m`` and ``mult`` equal
+to the weight), so every unit sees one drain voltage. ``trim_dac`` now reads a
+carry step of 87 uV against a mean step of 88 uV at tt.
+
+G1 gain of 8.6, not 10
+----------------------
+
+The lvt pair's source sits about 0.55 V above the substrate, so its
+weak-inversion slope factor is near 1.57 and gm is 123 uS at a 10 uA tail
+(``g1_gain``, tt). We kept the pair and re-sized the loop around G1 = 8.6:
+r becomes 1.75 and eps 2.9%. The DAC unit was set to 1/3200 of the tail to
+bring the code step to 88 uV at the input.
+
+Dither cost 9 dB of SQNR
+------------------------
+
+With the planned A = 2 mV at int2 and C2 = 18 pF the ideal loop gave 76.4 dB
+at -6 dBFS, against 85 dB. The dither spreads the comparator's input and
+lowers its effective gain. C2 was doubled to 36 pF (a2 = 0.0103) and A cut to
+0.5 mV. ``make sizing`` then gives 85.4 dB with dither, and the dead zone near
+zero stays one count wide (30 uV), against 140 uV without dither.
+
+Offset bench biased by its own start
+------------------------------------
+
+The first offset run read 1.0 mV at tt. With D alternating, int1 settles to a
+square wave of plus and minus half a Cf1 share (about 3 mV), but it was
+started at zero ahead of a positive share, so the whole wave sat 3 mV high and
+decayed with a 60-cycle time constant. int1 now starts half a share low.
+
+The reading was still 0.2 mV off, because G1's output node also carries int2
+through RL and R2x, and int2 took its start from G1's output at that shifted
+state and settles over about 90 cycles. The offset and trim benches now
+average G1's Thevenin voltage, v(g1) + RL/R2x (v(g1) - v(int2)), with RL/R2x
+taken from replica resistors at the corner, which int2's state does not move.
+Settling for 224 cycles in place of 96 changes the tt offset by 5.5 uV.
+
+Braces in control sections
+--------------------------
+
+ngspice does not expand ``{param}`` inside ``.control``. A ``tran`` stop time
+written that way became zero and the run failed. Parameters reach the control
+section through ``.csparam``.
+
+Noise grid short of the band edge
+---------------------------------
+
+``.noise ... dec 20 1 4k`` ends at 3981 Hz, and the integration refused the
+grid. The analysis now runs to 5 kHz and is integrated to 4 kHz.
