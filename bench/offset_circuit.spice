@@ -50,9 +50,9 @@ cpre int2p int2n 5p
 * G1's output node also carries int2, which settles over a hundred cycles. The benches
 * average G1's Thevenin voltage, v(g1) + RL/R2x*(v(g1) - v(int2)), which int2 does not move.
 vrl rls 0 0.1
-xrl1 rls rla 0 sky130_fd_pr__res_high_po w=1.41 l=100
-xrl2 rla rlb 0 sky130_fd_pr__res_high_po w=1.41 l=100
-xrl3 rlb 0 0 sky130_fd_pr__res_high_po w=1.41 l=100
+xrl1 rls rla 0 sky130_fd_pr__res_high_po w=1.41 l=120.3
+xrl2 rla rlb 0 sky130_fd_pr__res_high_po w=1.41 l=120.3
+xrl3 rlb 0 0 sky130_fd_pr__res_high_po w=1.41 l=120.3
 vr2 r2s 0 0.1
 xr2a r2s r2a 0 sky130_fd_pr__res_high_po w=0.69 l=137
 xr2b r2a r2b 0 sky130_fd_pr__res_high_po w=0.69 l=137

@@ -16,12 +16,12 @@ xm1 g1n int1p tail vss sky130_fd_pr__nfet_01v8_lvt w=320 l=3.2 ad=92.8 as=92.8 p
 xm2 g1p int1n tail vss sky130_fd_pr__nfet_01v8_lvt w=320 l=3.2 ad=92.8 as=92.8 pd=640.58 ps=640.58
 
 * RL
-xrlp1 vdd g1pl1 vss sky130_fd_pr__res_high_po w=1.41 l=100 ; 70 kohm, gain 10 with 143 uS
-xrlp2 g1pl1 g1pl2 vss sky130_fd_pr__res_high_po w=1.41 l=100
-xrlp3 g1pl2 g1p vss sky130_fd_pr__res_high_po w=1.41 l=100
-xrln1 vdd g1nl1 vss sky130_fd_pr__res_high_po w=1.41 l=100
-xrln2 g1nl1 g1nl2 vss sky130_fd_pr__res_high_po w=1.41 l=100
-xrln3 g1nl2 g1n vss sky130_fd_pr__res_high_po w=1.41 l=100
+xrlp1 vdd g1pl1 vss sky130_fd_pr__res_high_po w=1.41 l=120.3 ; 84 kohm, 0.42 V drop, gain 10.4 with gm/Id near 1/(1.57 UT)
+xrlp2 g1pl1 g1pl2 vss sky130_fd_pr__res_high_po w=1.41 l=120.3
+xrlp3 g1pl2 g1p vss sky130_fd_pr__res_high_po w=1.41 l=120.3
+xrln1 vdd g1nl1 vss sky130_fd_pr__res_high_po w=1.41 l=120.3
+xrln2 g1nl1 g1nl2 vss sky130_fd_pr__res_high_po w=1.41 l=120.3
+xrln3 g1nl2 g1n vss sky130_fd_pr__res_high_po w=1.41 l=120.3
 
 * TAIL AND DAC REFERENCE
 xb0 ig1 ig1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10 ; ten 100 nA units

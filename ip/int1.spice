@@ -14,8 +14,8 @@ xcf1a cf1a cf1b sky130_fd_pr__cap_mim_m3_1 w=14.11 l=14.11 ; k1 = 2 R1 Cf1 / Ts 
 xcf1b cf1b cf1a sky130_fd_pr__cap_mim_m3_1 w=14.11 l=14.11
 
 * Wire and bottom-plate load (estimate, drop once drawn)
-cw1p int1p vss 1p ; C1 bottom plates and wiring
-cw1n int1n vss 1p
-cwfa cf1a vss 30f
-cwfb cf1b vss 30f
+cw1p int1p vss 0.5p ; 33 met3 plates at 0.013 fF/um2 plus fringe and wiring
+cw1n int1n vss 0.5p
+cwfa cf1a vss 6f ; one met3 plate of 200 um2 and short wiring
+cwfb cf1b vss 6f
 .ends int1
