@@ -61,3 +61,39 @@ Noise grid short of the band edge
 
 ``.noise ... dec 20 1 4k`` ends at 3981 Hz, and the integration refused the
 grid. The analysis now runs to 5 kHz and is integrated to 4 kHz.
+
+Output range at full scale
+--------------------------
+
+With k1*dVref equal to the 0.6 V full scale at tt, a 0.6 V input needs a
+mean of 1.0 and the bitstream clips (4.4% FS error at tt, 28.8% at ff_hot,
+where k1*dVref is 0.46 V). The ideal loop does not go unstable past full
+scale, it only clips (``make sizing``). This stays open in
+``signoff/pending`` as ``full_scale_ff``, with the reasons in the design
+review.
+
+Dither step against SQNR and convergence
+----------------------------------------
+
+The comparator first came with a 2 mV dither step, which the model says costs
+about 9 dB. Its dither sinks were cut to 0.6/20 devices, which gives 0.51 mV
+at tt, 0.37 mV at ss_cold and 0.68 mV at ff_hot (``comparator_dither``).
+Smaller sinks (0.42/20, or a stacked pair for a longer L) left the
+``comparator_dither`` bench without an operating point at ss_cold, so we
+stopped at 0.6/20. With A = 0.5 mV and G1 = 10.25 the ideal loop gives
+82.9 dB with dither, short of the 85 dB sizing target and 94.4 dB without.
+The specification's 72 dB row is held on the model with noise, which is not
+built yet.
+
+Systematic gain error at quarter scale
+--------------------------------------
+
+The first whole-circuit runs read 1.6% FS at tt and 2.8% at ff_hot against
+the 2% limit, about 6% to 9% low in relative terms. Finite G1 accounted for
+3% to 4% of it (G1 = 8.6 at tt, 7.0 at ff_hot), and 30 fF of estimated wire
+load on each Cf1 plate plus 14 fF of switch junctions added another 2.7%,
+because the plates' parasitic charge adds to Cf1's. The plate estimate was
+redone from the drawn size (one met3 plate of 200 um2 at about 0.013 fF/um2
+plus short wiring, 6 fF), and RL was raised to 84 kohm, which sets G1 to
+10.25 at tt and 8.3 at ff_hot. The error became 0.8% FS at tt and 1.6% at
+ff_hot.

@@ -4,7 +4,7 @@ import numpy as np
 
 LFSR_SEED = 0xACE1
 LFSR_PERIOD = 65535
-DITHER_AMPLITUDE = 0.5e-3  # V, referred to V2
+DITHER_AMPLITUDE = 0.5e-3  # V, referred to V2, comparator_dither at tt
 
 
 # LFSR
@@ -51,7 +51,7 @@ class Loop:
     r2: float = 330e3  # ohm a side, G1 load included
     c2: float = 36e-12
     cf2: float = 37e-15
-    g1: float = 8.6  # g1_gain block bench, tt
+    g1: float = 10.25  # g1_gain block bench, tt
     ts: float = 1 / 4.096e6
     dvref: float = 0.9
     g3: float = 0.0  # V/V^3, G1 cubic term
