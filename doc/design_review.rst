@@ -23,9 +23,10 @@ fix and the test or run that covers it. A case that still fails is listed in
        reads as zero.
      - high
      - A first-differenced dither at the comparator, A*(p[n] - p[n-1]),
-       driven from the ``dith`` port. The model sizes A at 0.5 mV at int2 with
-       C2 at 36 pF, which narrows the flat stretch from 140 uV to 30 uV (one
-       count) and keeps the ideal SQNR at 85 dB.
+       driven from the ``dith`` port, with A = 0.5 mV at int2 (0.51 mV at tt
+       in ``comparator_dither``) and C2 at 36 pF. In the model this narrows
+       the flat stretch from 100 uV to 40 uV and costs the ideal loop 11 dB of
+       SQNR (94.4 to 82.9 dB at -6 dBFS), short of the 85 dB sizing target.
      - ``make sizing`` (model, dead-zone sweep); the ``comparator_dither``
        block bench; the ``offset_trimmed`` row (pending, trim search not built)
    * - Trim span under 10 mV at the fast corner when code 128 is the exact
@@ -50,8 +51,9 @@ fix and the test or run that covers it. A case that still fails is listed in
    * - ``function_corners`` had no margin at ff_hot (gain error of G1, charge
        on Cf1's plates and the 512-cycle window together reached 2% FS).
      - medium
-     - a1 = 0.010, k2 = 0.10, r = 1.75 with the measured G1 of 8.6, so eps is
-       2.9% and the quarter-scale error about 0.7% FS at tt.
+     - a1 = 0.010, k2 = 0.10 and RL raised to 84 kohm, so G1 is 10.25 at tt
+       and 8.3 at ff_hot, r = 1.47 and eps = 2.4%. The Cf1 plate load was
+       re-estimated from the drawn size (see the design notes).
      - ``function_corners`` row at all three corners
    * - The CI budget rested on a guess of the whole-circuit run time.
      - high
@@ -74,9 +76,10 @@ fix and the test or run that covers it. A case that still fails is listed in
      - high
      - Not fixed. The kit's R and C corners move R1*Cf1 by a factor of 1.67
        from ss to ff. Raising Cf1 until ff reaches 0.6 V puts k1 near 0.9 at
-       tt, which in the model costs 5 dB of SQNR and drives G1's input past
-       80 mVpp with dither, and leaves under 2% of the trim window for the
-       step's own spread. A Cf1 range bit set at test would cure it but
+       tt, which in the model costs several dB of SQNR and drives G1's input
+       toward 80 mVpp with dither, and leaves under 2% of the trim window for
+       the step's own spread. Note that at tt too a 0.6 V input needs a mean
+       of 1.0. A Cf1 range bit set at test would cure it but
        changes the ports. The model shows that the loop does not go unstable
        beyond full scale, it only clips.
      - ``make sizing`` (overload per RC corner); project row

@@ -29,7 +29,29 @@ from an extracted layout, and the rows that the specification holds on the
 extracted core are met here on the schematic only. Open items are listed in
 `signoff/pending`, which every run prints.
 
-RESULTS_TABLE
+Figures below come from one `signoff run signoff/dsm.toml` in a clean clone
+(the CI run), worst corner shown, all on the schematic.
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| function_typical | at most 2 %FS | 0.80 %FS | tt, quarter scale | met |
+| function_corners | at most 2 %FS | 1.24 %FS (0.80 tt, 1.11 ss_cold) | ff_hot | met |
+| power | at most 130 uW | 52.1 uW | tt | met |
+| offset_untrimmed_sigma | at most 2000 uV | 417 uV sigma | tt, 20 seeds, code 128 | met |
+| trim_span | at least 10 mV | 10.42 mV (11.52 tt, 11.96 ss_cold) | ff_hot, 27 C | met |
+| trim_step | 60 to 100 uV | 81.7 to 93.9 uV (90.7 tt) | ss_cold worst, 27 C | met |
+| noise | at most 8 uVrms | 5.72 uVrms (5.28 tt, 4.84 ff_hot) | ss_cold, 85 C, .noise estimate | met on the schematic; the row is held on the extracted core, not drawn yet |
+| offset_trimmed, offset_drift | 150 uV, 1 mV | not measured | | pending: trim search and trim bench not built |
+| sndr, g1_input_swing | 72 dB, 80 mVpp | not measured | | pending: model bench not built; the ideal-loop sizing run gives 82.9 dB and 50 mVpp |
+| model_agreement | 2 %FS | not measured | | pending: model bench not built |
+| trim_bench, trim_reset, trim_routed, trim_setup, trim_hold | | not measured | | pending: trim search RTL not built |
+| full_scale_ff (project row) | at most 2 %FS | 28.4 %FS | ff_hot, 0.6 V input | missed: the bitstream clips at all ones above k1 dVref = 0.46 V |
+
+The planted fault (`tests/faults/trim_msb_swapped.patch`, the trim MSB steered
+to the wrong side) makes `trim_span` fail, as it must. The block benches
+(`make blocks`) gave, at tt: G1 gain 10.25 (8.3 at ff_hot), comparator offset
+0.116 mV sigma over 20 seeds, dither step +-0.51 mV, phase gap 5.6 ns (4.0 ns
+at ff_hot).
 
 ## Getting started
 
@@ -50,7 +72,12 @@ Other targets: `make sizing` runs the loop model's sizing script, and
 `make blocks` runs the block benches (G1, trim DAC steps, phases, switches,
 comparator offset over 20 seeds and its dither steps).
 
-RUNTIME_NOTE
+One whole-circuit run (576 clocks, about 140 us of circuit time) takes
+5.2 minutes on one core of this machine, and about 7 minutes while the other
+benches share the cores. The whole CI run, tests and `signoff run` with its
+fault rerun, took 17 minutes (1024 s) on 8 cores, of which the `spec` check
+took 789 s and the fault 232 s. A machine with 2 cores should take about
+three times as long.
 
 ## Ports
 
