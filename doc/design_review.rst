@@ -57,10 +57,12 @@ fix and the test or run that covers it. A case that still fails is listed in
      - ``function_corners`` row at all three corners
    * - The CI budget rested on a guess of the whole-circuit run time.
      - high
-     - One whole-circuit run is timed and recorded in the README; DAC bits
-       are single instances; planted faults go to the short ``trim_dac``
-       bench.
-     - CI wall time in the README
+     - One whole-circuit run is timed: 5.2 minutes alone and about 7 while
+       other benches share the cores. DAC bits are single instances, the
+       offset and trim benches start int1 at its settled state and run 128
+       cycles, and the planted fault goes to the ``trim_dac`` bench. The
+       whole CI run took 17 minutes on 8 cores.
+     - CI wall time, printed by ``.ci/run`` and recorded in the README
    * - The rule "a1 near b2/G1" read with b2 = 1 - a2 gives a1 near 0.1, a
        60 mV step at G1's input and a 25% gain error.
      - low
