@@ -29,8 +29,8 @@ xrefsw p1 p1b p2 p2b d db test refp refn vinp vinn r1p r1n int1p int1n cf1a cf1b
 xint1 int1p int1n cf1a cf1b 0 int1
 xcore r1p r1n int1p int1n g1p g1n ig1 t7 t6 t5 t4 t3 t2 t1 t0 test vdd 0 core
 xint2 g1p g1n int2p int2n cf2a cf2b 0 int2
-* Preamp gate load on int2 (estimate from the comparator bench)
-cpre int2p int2n 5p
+* Preamp gate load on int2, 10 pF differential (cin_pf of comparator_offset at tt)
+cpre int2p int2n 10p
 
 * SWITCHED CAPACITOR EQUIVALENTS, noiseless
 rsc1 int1p int1n 300k noisy=0

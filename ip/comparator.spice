@@ -3,7 +3,7 @@
 
 * BIAS
 xbias ipre ipre vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 uA from the bias block
-xtail tail ipre vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 6 uA preamp tail
+xtail tail ipre vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 6 uA preamp tail
 
 * CASCODE BIAS
 xcassink pbias ipre vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -2,12 +2,12 @@
 .subckt int1 int1p int1n cf1a cf1b vss
 
 * C1, 120 pF differential, two antiparallel halves so both plates see the same bottom-plate load
-xc1a int1p int1n sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=33 ; a1 = Ts/(2 R1 (C1+Cf1)) near 0.010
-xc1b int1n int1p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=33
+xc1a int1p int1n sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=33 mult=33 ; a1 = Ts/(2 R1 (C1+Cf1)) near 0.010
+xc1b int1n int1p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=33 mult=33
 
 * CM caps
-xccmp int1p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3 ; holds the CM while Cf1 shares
-xccmn int1n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
+xccmp int1p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3 mult=3 ; holds the CM while Cf1 shares
+xccmn int1n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3 mult=3
 
 * Cf1, 0.81 pF, antiparallel halves
 xcf1a cf1a cf1b sky130_fd_pr__cap_mim_m3_1 w=14.11 l=14.11 ; k1 = 2 R1 Cf1 / Ts = 0.667 at tt

@@ -12,8 +12,8 @@ xr2n3 r2n2 r2n3 vss sky130_fd_pr__res_high_po w=0.69 l=137
 xr2n4 r2n3 int2n vss sky130_fd_pr__res_high_po w=0.69 l=137
 
 * C2, 36 pF differential with the preamp gates
-xc2a int2p int2n sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=7 ; 25.5 pF, the preamp's 10 pF brings C2 to 36 pF and a2 to 0.010
-xc2b int2n int2p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=7
+xc2a int2p int2n sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=7 mult=7 ; 25.5 pF, the preamp's 10 pF brings C2 to 36 pF and a2 to 0.010
+xc2b int2n int2p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=7 mult=7
 
 * Cf2, 37 fF, antiparallel halves
 xcf2a cf2a cf2b sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 ; k2 = 2 R2 Cf2 / Ts = 0.10

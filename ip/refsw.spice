@@ -8,10 +8,10 @@ xm3 testd testb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xm4 testd testb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INPUT SERIES SWITCHES
-xm5 vinp testb r1p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=25 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; wide pfet covers 0.95 to 1.05 V, where the lvt nfet is off at ss_cold
-xm6 vinp testd r1p vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=100 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm7 vinn testb r1n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=25 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm8 vinn testd r1n vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=100 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm5 vinp testb r1p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=25 mult=25 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; wide pfet covers 0.95 to 1.05 V, where the lvt nfet is off at ss_cold
+xm6 vinp testd r1p vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=100 mult=100 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm7 vinn testb r1n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=25 mult=25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm8 vinn testd r1n vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=100 mult=100 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * VCM DIVIDER
 * The divider is cut off outside test mode to save reference current.
