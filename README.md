@@ -38,8 +38,8 @@ Figures below come from one `signoff run signoff/dsm.toml` in a clean clone
 | function_corners | at most 2 %FS | 1.24 %FS (0.80 tt, 1.11 ss_cold) | ff_hot | met |
 | power | at most 130 uW | 52.1 uW | tt | met |
 | offset_untrimmed_sigma | at most 2000 uV | 417 uV sigma | tt, 20 seeds, code 128 | met |
-| trim_span | at least 10 mV | 10.42 mV (11.52 tt, 11.96 ss_cold) | ff_hot, 27 C | met |
-| trim_step | 60 to 100 uV | 81.7 to 93.9 uV (90.7 tt) | ss_cold worst, 27 C | met |
+| trim_span | at least 10 mV | 10.42 mV (11.44 tt, 11.96 ss_cold) | ff_hot, 27 C | met |
+| trim_step | 60 to 100 uV | 81.7 to 93.9 uV (90.1 tt) | ss_cold worst, 27 C | met |
 | noise | at most 8 uVrms | 5.72 uVrms (5.28 tt, 4.84 ff_hot) | ss_cold, 85 C, .noise estimate | met on the schematic; the row is held on the extracted core, not drawn yet |
 | offset_trimmed, offset_drift | 150 uV, 1 mV | not measured | | pending: trim search and trim bench not built |
 | sndr, g1_input_swing | 72 dB, 80 mVpp | not measured | | pending: model bench not built; the ideal-loop sizing run gives 82.9 dB and 50 mVpp |
@@ -75,8 +75,8 @@ comparator offset over 20 seeds and its dither steps).
 One whole-circuit run (576 clocks, about 140 us of circuit time) takes
 5.2 minutes on one core of this machine, and about 7 minutes while the other
 benches share the cores. The whole CI run, tests and `signoff run` with its
-fault rerun, took 17 minutes (1024 s) on 8 cores, of which the `spec` check
-took 789 s and the fault 232 s. A machine with 2 cores should take about
+fault rerun, took 18 minutes (1072 s) on 8 cores, of which the `spec` check
+took about 800 s and the fault 256 s. A machine with 2 cores should take about
 three times as long.
 
 ## Ports
