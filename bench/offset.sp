@@ -2,34 +2,37 @@ dsm offset, D alternating, mid trim code
 .param vdiff=-1m nsettle=96 navg=32
 .include bench/offset_circuit.spice
 .include bench/trim_code.spice
+.include bench/loop_start.spice
 
-* Start int1 where D alternating leaves it: Vin/(1+k1), half a Cf1 share (6 mV) below, since the first share adds
-.ic v(int1p)={vcm+vdiff/3.33-1.5m} v(int1n)={vcm-vdiff/3.33+1.5m}
-
-.csparam tsc={ts} nsettlec={nsettle} navgc={navg}
+.csparam nsettlec={nsettle} navgc={navg} vdiffc={vdiff}
 
 .control
-save v(g1p) v(g1n) v(int2p) v(int2n) i(vr2) i(vrl)
-op
-let ratio = i(vr2)/i(vrl)
-set ratio = $&ratio
 let t0 = nsettlec*tsc
+let tm = (nsettlec+navgc/2)*tsc
 let t1 = (nsettlec+navgc)*tsc
 set t0 = $&t0
+set tm = $&tm
 set t1 = $&t1
+
+* The window's two halves are kept apart so that the post-processing can tell a settled run.
 tran 0.5n $t1 0 2n
 let g1d = v(g1p)-v(g1n) + $ratio*(v(g1p)-v(g1n)-v(int2p)+v(int2n))
-meas tran ylow avg g1d from=$t0 to=$t1
-set ylow = $&ylow
+meas tran ylowa avg g1d from=$t0 to=$tm
+meas tran ylowb avg g1d from=$tm to=$t1
+set ylowa = $&ylowa
+set ylowb = $&ylowb
 alterparam vdiff=1m
 reset
 tran 0.5n $t1 0 2n
 let g1d = v(g1p)-v(g1n) + $ratio*(v(g1p)-v(g1n)-v(int2p)+v(int2n))
-meas tran yhigh avg g1d from=$t0 to=$t1
+meas tran yhigha avg g1d from=$t0 to=$tm
+meas tran yhighb avg g1d from=$tm to=$t1
 let xlow_v = -1m
 let xhigh_v = 1m
-let ylow_v = $ylow
-let yhigh_v = yhigh
-print xlow_v ylow_v xhigh_v yhigh_v > values.txt
+let ylow_first_v = $ylowa
+let ylow_second_v = $ylowb
+let yhigh_first_v = yhigha
+let yhigh_second_v = yhighb
+print xlow_v xhigh_v ylow_first_v ylow_second_v yhigh_first_v yhigh_second_v > values.txt
 .endc
 .end

@@ -1,5 +1,5 @@
 * Loop filter with D alternating from the bench, for the offset and trim benches
-.param fs=4.096meg ts={1/fs} vcm=0.9
+.param fs=4.096meg ts={1/fs} vcm=0.9 cpre=10p
 
 * SUPPLY, REFERENCES AND BIAS
 vdd vdd 0 {vdd}
@@ -44,17 +44,11 @@ xint1 int1p int1n cf1a cf1b 0 int1
 xcore r1p r1n int1p int1n g1p g1n ig1 t7 t6 t5 t4 t3 t2 t1 t0 test vdd 0 core
 xint2 g1p g1n int2p int2n cf2a cf2b 0 int2
 * Preamp gate load on int2, 10 pF differential (cin_pf of comparator_offset at tt)
-cpre int2p int2n 10p
+cpre int2p int2n {cpre}
 
-* RL AND R2X REPLICAS
+* REPLICAS
 * G1's output node also carries int2, which settles over a hundred cycles. The benches
 * average G1's Thevenin voltage, v(g1) + RL/R2x*(v(g1) - v(int2)), which int2 does not move.
-vrl rls 0 0.1
-xrl1 rls rla 0 sky130_fd_pr__res_high_po w=1.41 l=120.3
-xrl2 rla rlb 0 sky130_fd_pr__res_high_po w=1.41 l=120.3
-xrl3 rlb 0 0 sky130_fd_pr__res_high_po w=1.41 l=120.3
-vr2 r2s 0 0.1
-xr2a r2s r2a 0 sky130_fd_pr__res_high_po w=0.69 l=137
-xr2b r2a r2b 0 sky130_fd_pr__res_high_po w=0.69 l=137
-xr2c r2b r2c 0 sky130_fd_pr__res_high_po w=0.69 l=137
-xr2d r2c 0 0 sky130_fd_pr__res_high_po w=0.69 l=137
+.include bench/replicas.spice
+
+.csparam tsc={ts} dvrefc={dvref} cprec={cpre}

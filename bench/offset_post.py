@@ -6,14 +6,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from tools.figures import read_values, emit
 from tools.measure import interpolate_null
+from tools.trim_dac import settled_outputs
+
+HALVES = ["ylow_first_v", "ylow_second_v", "yhigh_first_v", "yhigh_second_v"]
 
 
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    values = read_values(run / "values.txt", ["xlow_v", "ylow_v", "xhigh_v", "yhigh_v"])
+    values = read_values(run / "values.txt", ["xlow_v", "xhigh_v"] + HALVES)
+    outputs = settled_outputs(values, ["ylow", "yhigh"], values["xlow_v"], values["xhigh_v"], "ylow", "yhigh")
 
     # The null is the input that the trim must cancel, so the offset carries the opposite sign.
-    null = interpolate_null(values["xlow_v"], values["ylow_v"], values["xhigh_v"], values["yhigh_v"])
+    null = interpolate_null(values["xlow_v"], outputs["ylow"], values["xhigh_v"], outputs["yhigh"])
     emit("offset_uv", -null, 1e6)
 
 

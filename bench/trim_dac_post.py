@@ -5,14 +5,17 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from tools.figures import read_values, emit
-from tools.trim_dac import corrections, dac_figures
+from tools.trim_dac import corrections, dac_figures, settled_outputs
+
+CODES = ["y128low", "y128high", "y0", "y127", "y255"]
 
 
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    names = ["xlow_v", "xhigh_v", "y128low_v", "y128high_v", "y0_v", "y127_v", "y255_v"]
-    values = read_values(run / "values.txt", names)
-    correction = corrections(*(values[name] for name in names))
+    halves = [f"{code}_{half}_v" for code in CODES for half in ("first", "second")]
+    values = read_values(run / "values.txt", ["xlow_v", "xhigh_v"] + halves)
+    outputs = settled_outputs(values, CODES, values["xlow_v"], values["xhigh_v"], "y128low", "y128high")
+    correction = corrections(values["xlow_v"], values["xhigh_v"], *(outputs[code] for code in CODES))
     for name, value in dac_figures(correction).items():
         emit(name, value)
 

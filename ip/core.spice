@@ -29,7 +29,7 @@ xb1 tail ig1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=
 xb2 dref ig1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 100 nA, a hundredth of the tail
 xb3 dref dref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xb4 dacg dref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb5 dacg dacg vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=32 mult=32 ; 32 units, so a unit is 1/3200 of the tail and a code near 88 uV at the input
+xb5 dacg dacg vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=38 mult=38 ; 38 units, so a unit is 1/3800 of the tail and a code near 89 uV at the input
 
 * TRIM DAC
 * A set bit pulls its units from g1n, which reads as a positive input; zero lies between 127 and 128.

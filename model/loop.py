@@ -46,11 +46,11 @@ def dither_threshold(count, amplitude=DITHER_AMPLITUDE, seed=LFSR_SEED):
 @dataclass(frozen=True)
 class Loop:
     r1: float = 100e3  # ohm a side
-    c1: float = 122e-12  # differential, CM caps included
-    cf1: float = 0.814e-12
-    r2: float = 330e3  # ohm a side, G1 load included
-    c2: float = 36e-12
-    cf2: float = 37e-15
+    c1: float = 122.7e-12  # differential, CM caps included
+    cf1: float = 1.221e-12
+    r2: float = 346e3  # ohm a side, G1 load included
+    c2: float = 72e-12  # preamp gates included
+    cf2: float = 70.6e-15
     g1: float = 10.25  # g1_gain block bench, tt
     ts: float = 1 / 4.096e6
     dvref: float = 0.9

@@ -15,112 +15,113 @@ TONE_SETTLE = 4096
 SQNR_MIN_DB = 85
 V1_SWING_MAX = 80e-3
 
-DEAD_ZONE_STEP = 10e-6
-DEAD_ZONE_SPAN = 400e-6
-DEAD_ZONE_CLOCKS = 65536
-DEAD_ZONE_SETTLE = 1024
+SWEEP_STEP = 10e-6
+SWEEP_SPAN = 400e-6
+SWEEP_CLOCKS = 65536
+SWEEP_SETTLE = 1024
+TRIM_STEP = 88e-6  # at the input, trim_dac at tt
 
 OVERLOAD_CLOCKS = 4096
 OVERLOAD_SETTLE = 2048
 OVERLOAD_TOLERANCE = 0.02  # of the bitstream full scale
 OVERLOAD_STEP = 0.005  # of FULL_SCALE
 OVERLOAD_SPAN = 1.5
-RC_CORNERS = {"fast": 0.76, "typical": 1.0, "slow": 1.25}
+
+# RC CORNERS
+# R and C move together with the kit's res and cap corners; G1 from g1_gain and the
+# dither step at int2 from comparator_dither, each at that corner.
+CORNERS = {
+    "tt": dict(scale=1.0, g1=10.25, dither=0.51e-3),
+    "ss": dict(scale=1.118, g1=10.0, dither=0.37e-3),
+    "ff": dict(scale=0.872, g1=8.3, dither=0.68e-3),
+}
 
 
-def with_and_without_dither(clocks, lanes):
-    """Threshold columns for `lanes` lanes without dither, then `lanes` with it."""
-    dither = dither_threshold(clocks)[:, None]
-    return np.hstack([np.zeros((clocks, lanes)), np.repeat(dither, lanes, axis=1)])
-
-
-def longest_run(values):
-    best = run = 1
-    for previous, value in zip(values[:-1], values[1:]):
-        run = run + 1 if value == previous else 1
-        best = max(best, run)
-    return best
+def at_corner(loop, scale, g1):
+    return replace(loop, r1=loop.r1 * scale, r2=loop.r2 * scale, c1=loop.c1 * scale,
+                   c2=loop.c2 * scale, cf1=loop.cf1 * scale, cf2=loop.cf2 * scale, g1=g1)
 
 
 # TONE
 
-def tone(loop):
+def tone(loop, dither):
     clocks = TONE_SETTLE + TONE_CLOCKS
     time = np.arange(clocks) * loop.ts
     vin = TONE_AMPLITUDE * np.sin(2 * np.pi * TONE_FREQUENCY * time)
-    trace = simulate(loop, np.column_stack([vin, vin]), with_and_without_dither(clocks, 1), states=True)
+    trace = simulate(loop, vin, dither_threshold(clocks, dither), states=True)
 
     d = trace.d[TONE_SETTLE:]
-    v1 = trace.v1[TONE_SETTLE:]
-    sqnr = [sndr_db(d[:, lane], 1 / loop.ts, TONE_FREQUENCY, BANDWIDTH) for lane in (0, 1)]
-    swing = np.ptp(v1, axis=0)
+    sqnr = sndr_db(d, 1 / loop.ts, TONE_FREQUENCY, BANDWIDTH)
+    swing = np.ptp(trace.v1[TONE_SETTLE:])
     return sqnr, swing
 
 
-# DEAD ZONE
+# SHORTED-INPUT SWEEP
 
-def dead_zone(loop):
-    steps = int(round(DEAD_ZONE_SPAN / DEAD_ZONE_STEP))
-    offsets = np.arange(-steps, steps + 1) * DEAD_ZONE_STEP
-    clocks = DEAD_ZONE_SETTLE + DEAD_ZONE_CLOCKS
-    vin = np.tile(np.concatenate([offsets, offsets]), (clocks, 1))
-    trace = simulate(loop, vin, with_and_without_dither(clocks, offsets.size))
+def count_sweep(loop, dither):
+    """Ones counts over the search's window against small DC inputs, with dither.
 
-    ones = np.sum(trace.d[DEAD_ZONE_SETTLE:] == 1, axis=0)
-    plain, dithered = ones[:offsets.size], ones[offsets.size:]
-    flat = [(longest_run(counts) - 1) * DEAD_ZONE_STEP for counts in (plain, dithered)]
-    reversals = int(np.sum(np.diff(dithered) < 0))
-    return flat, reversals
+    Returns the largest count error referred to the input and the number of inputs
+    more than half a trim step from zero whose count has the wrong sign, each with
+    the worst input.
+    """
+    steps = int(round(SWEEP_SPAN / SWEEP_STEP))
+    offsets = np.arange(-steps, steps + 1) * SWEEP_STEP
+    clocks = SWEEP_SETTLE + SWEEP_CLOCKS
+    threshold = np.repeat(dither_threshold(clocks, dither)[:, None], offsets.size, axis=1)
+    trace = simulate(loop, np.tile(offsets, (clocks, 1)), threshold)
+
+    ones = np.sum(trace.d[SWEEP_SETTLE:] == 1, axis=0)
+    mean = 2 * ones / SWEEP_CLOCKS - 1
+    read = mean * loop.k1 * loop.dvref / (1 - loop.eps)
+    error = read - offsets
+    worst = int(np.argmax(np.abs(error)))
+
+    excess = ones - SWEEP_CLOCKS // 2
+    wrong = (np.abs(offsets) > TRIM_STEP / 2) & (np.sign(excess) != np.sign(offsets))
+    wrong_inputs = offsets[wrong]
+    worst_wrong = wrong_inputs[np.argmax(np.abs(wrong_inputs))] if wrong_inputs.size else None
+    return error[worst], offsets[worst], int(wrong.sum()), worst_wrong
 
 
 # OVERLOAD
 
-def overload(loop, scale):
-    corner = replace(loop, r1=loop.r1 * scale)
+def overload(loop):
     fractions = np.arange(0, OVERLOAD_SPAN + OVERLOAD_STEP / 2, OVERLOAD_STEP)
     vin = fractions * FULL_SCALE
-    trace = simulate(corner, np.tile(vin, (OVERLOAD_SETTLE + OVERLOAD_CLOCKS, 1)))
+    trace = simulate(loop, np.tile(vin, (OVERLOAD_SETTLE + OVERLOAD_CLOCKS, 1)))
 
     mean = trace.d[OVERLOAD_SETTLE:].mean(axis=0)
-    within = np.abs(mean - corner.ideal_mean(vin)) <= OVERLOAD_TOLERANCE
+    within = np.abs(mean - loop.ideal_mean(vin)) <= OVERLOAD_TOLERANCE
     if within.all():
-        return corner.k1, None, None
-    last = max(np.argmin(within) - 1, 0)
-    return corner.k1, fractions[last], mean[last]
+        return None
+    return fractions[max(np.argmin(within) - 1, 0)]
 
 
 def main():
-    loop = Loop()
-
-    print("Coefficients")
-    print(f"  a1   {loop.a1:.6f}")
-    print(f"  a2   {loop.a2:.6f}")
-    print(f"  k1   {loop.k1:.4f}")
-    print(f"  k2   {loop.k2:.4f}")
-    print(f"  r    {loop.r:.3f}")
-    print(f"  eps  {loop.eps:.5f}")
-
-    sqnr, swing = tone(loop)
+    nominal = Loop()
     level = 20 * np.log10(TONE_AMPLITUDE / FULL_SCALE)
-    print(f"\n{level:.0f} dBFS {TONE_FREQUENCY / 1e3:g} kHz tone, {TONE_CLOCKS} clocks, SQNR in {BANDWIDTH / 1e3:g} kHz")
-    for label, lane in (("no dither", 0), ("dither", 1)):
-        print(f"  {label:<9}  SQNR {sqnr[lane]:5.1f} dB (min {SQNR_MIN_DB})"
-              f"  V1 {swing[lane] * 1e3:5.1f} mV p-p (max {V1_SWING_MAX * 1e3:g})")
+    print(f"Ideal loop with dither; tone {level:.0f} dBFS {TONE_FREQUENCY / 1e3:g} kHz over {TONE_CLOCKS} clocks, "
+          f"SQNR in {BANDWIDTH / 1e3:g} kHz (min {SQNR_MIN_DB} dB), V1 swing (max {V1_SWING_MAX * 1e3:g} mV p-p)")
+    print(f"Shorted-input sweep +-{SWEEP_SPAN * 1e6:g} uV in {SWEEP_STEP * 1e6:g} uV steps, {SWEEP_CLOCKS} clocks; "
+          f"sign errors counted beyond half a {TRIM_STEP * 1e6:g} uV trim step")
 
-    flat, reversals = dead_zone(loop)
-    print(f"\nDead zone, +-{DEAD_ZONE_SPAN * 1e6:g} uV in {DEAD_ZONE_STEP * 1e6:g} uV steps, {DEAD_ZONE_CLOCKS} clocks")
-    print(f"  widest flat stretch, no dither  {flat[0] * 1e6:5.0f} uV")
-    print(f"  widest flat stretch, dither     {flat[1] * 1e6:5.0f} uV")
-    monotonic = "yes" if reversals == 0 else f"no, {reversals} reversals"
-    print(f"  count monotonic with dither     {monotonic}")
+    for name, corner in CORNERS.items():
+        loop = at_corner(nominal, corner["scale"], corner["g1"])
+        sqnr, swing = tone(loop, corner["dither"])
+        fraction = overload(loop)
+        error, error_at, wrong, wrong_at = count_sweep(loop, corner["dither"])
 
-    print(f"\nOverload, largest DC input with the mean within {OVERLOAD_TOLERANCE:.0%} FS of ideal")
-    for name, scale in RC_CORNERS.items():
-        k1, fraction, mean = overload(loop, scale)
+        print(f"\n{name}: R and C x{corner['scale']:g}, G1 {corner['g1']:g}, dither {corner['dither'] * 1e3:g} mV")
+        print(f"  a1 {loop.a1:.5f}  k1 {loop.k1:.3f}  a2 {loop.a2:.5f}  k2 {loop.k2:.3f}  r {loop.r:.2f}  eps {loop.eps:.4f}")
+        print(f"  SQNR {sqnr:5.1f} dB  V1 {swing * 1e3:5.1f} mV p-p")
         if fraction is None:
-            print(f"  {name:<7}  k1 {k1:.3f}  above {OVERLOAD_SPAN:g} of {FULL_SCALE} V")
+            print(f"  DC within {OVERLOAD_TOLERANCE:.0%} FS of ideal above {OVERLOAD_SPAN:g} of full scale")
         else:
-            print(f"  {name:<7}  k1 {k1:.3f}  {fraction:.3f} of {FULL_SCALE} V, mean there {mean:.4f}")
+            print(f"  DC within {OVERLOAD_TOLERANCE:.0%} FS of ideal up to {fraction:.3f} of full scale")
+        print(f"  count error {error * 1e6:+6.1f} uV at the input, worst at {error_at * 1e6:+.0f} uV")
+        where = "" if wrong_at is None else f", worst at {wrong_at * 1e6:+.0f} uV"
+        print(f"  sign errors beyond half a step {wrong}{where}")
 
 
 if __name__ == "__main__":

@@ -3,8 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from tools.measure import (bits_from_samples, bitstream_mean, ideal_mean, integrate_noise, interpolate_null,
-                           mean_error_pct, read_wrdata, sample_at, sndr_db, worst)
+from tools.measure import (bits_from_samples, bitstream_mean, clock_bits, full_scale_error_pct, ideal_mean,
+                           integrate_noise, interpolate_null, mean_error_pct, read_wrdata, sample_at,
+                           settled_average, sndr_db, worst)
 
 WRDATA = """ 0.000000000000000e+00  1.000000000000000e+00  0.000000000000000e+00 -2.500000000000000e-01
  1.000000000000000e-09  1.500000000000000e+00  1.000000000000000e-09 -5.000000000000000e-01
@@ -147,6 +148,78 @@ def test_interpolate_null_flat():
         interpolate_null(0.0, 1.0, 1.0, 1.0)
 
 
+# CLOCK BITS
+
+def bs_waveform(bits, ts, supply):
+    """bs as ngspice writes it: bit k held from 2 ns after the rising edge at (k + 1/2) Ts."""
+    time, level = [0.0], [0.0]
+    for k, bit in enumerate(bits):
+        edge = (k + 0.5) * ts + 2e-9
+        if edge > time[-1]:
+            time += [edge, edge + 0.1e-9]
+            level += [level[-1], bit * supply]
+        else:
+            level[-1] = bit * supply
+    time.append((len(bits) + 1) * ts)
+    level.append(level[-1])
+    return np.array(time), np.array(level)
+
+
+def test_clock_bits():
+    ts = 1 / 4.096e6
+    bits = [1, 0, 0, 1, 1, 1, 0, 1]
+    time, level = bs_waveform(bits, ts, 1.8)
+    assert clock_bits(time, level, ts, 0, 8, 1.8).tolist() == bits
+    assert clock_bits(time, level, ts, 3, 6, 1.8).tolist() == [1, 1, 1]
+
+
+def test_clock_bits_half_clock_late():
+    # bs moving half a clock later, at the falling edge, must not read the same
+    ts = 1 / 4.096e6
+    bits = [1, 0, 1, 1, 0, 0, 1, 0]
+    time, level = bs_waveform(bits, ts, 1.8)
+    assert clock_bits(time, level, ts, 0, 7, 1.8).tolist() == bits[:7]
+    assert clock_bits(time + ts / 2, level, ts, 1, 7, 1.8).tolist() == bits[:6]
+
+
+@pytest.mark.parametrize("first, last", [(4, 4), (5, 3), (-1, 3)])
+def test_clock_bits_bad_window(first, last):
+    ts = 1 / 4.096e6
+    time, level = bs_waveform([1, 0, 1, 0, 1, 0], ts, 1.8)
+    with pytest.raises(ValueError):
+        clock_bits(time, level, ts, first, last, 1.8)
+
+
+# FULL SCALE
+
+def test_full_scale_error_pct():
+    assert full_scale_error_pct(0.96, 0.48) == pytest.approx(0.0, abs=1e-12)
+    assert full_scale_error_pct(0.88, 0.46) == pytest.approx(4.0, abs=1e-9)
+    assert full_scale_error_pct(0.46, 0.88 / 4) == pytest.approx(2.0, abs=1e-9)
+    assert full_scale_error_pct(-0.88, -0.46) == pytest.approx(4.0, abs=1e-9)
+
+
+def test_full_scale_error_clipped():
+    # all ones at full scale against a half-scale mean of 0.6
+    assert full_scale_error_pct(1.0, 0.6) == pytest.approx(20.0, abs=1e-9)
+
+
+# SETTLED AVERAGE
+
+def test_settled_average():
+    assert settled_average(-5.0e-3, -5.0e-3 + 6e-6, 6.0, 2e-6) == pytest.approx(-4.997e-3, abs=1e-12)
+    assert settled_average(1.0e-3, 1.0e-3, -6.0, 1e-6) == pytest.approx(1.0e-3, abs=1e-15)
+
+
+@pytest.mark.parametrize("first, second", [(0.0, 30e-6), (30e-6, 0.0)])
+def test_settled_average_drifting(first, second):
+    # 30 uV at G1's output is 5 uV at the input for a gain of 6
+    with pytest.raises(ValueError, match="not settled"):
+        settled_average(first, second, 6.0, 3e-6)
+    assert settled_average(first, second, 6.0, 6e-6) == pytest.approx(15e-6, abs=1e-15)
+    assert settled_average(first, second, -6.0, 6e-6) == pytest.approx(15e-6, abs=1e-15)
+
+
 # NOISE
 
 def test_integrate_noise_white():
@@ -250,6 +323,16 @@ def test_worst(values, expected):
     lambda: integrate_noise([1.0, 10.0, 100.0], [1e-9, -1e-9, 1e-9], 1.0, 10.0),
     lambda: sndr_db([], 4.096e6, 1e3, 4e3),
     lambda: sndr_db(None, 4.096e6, 1e3, 4e3),
+    lambda: clock_bits([0.0, 1e-6], [0.0, 1.8], 244e-9, 0, 8, 1.8),
+    lambda: clock_bits([0.0, 1e-6], [0.0, 1.8], 0.0, 0, 2, 1.8),
+    lambda: clock_bits([0.0, 1e-6], [0.0, 1.8], 244e-9, 0, 2, None),
+    lambda: full_scale_error_pct(None, 0.5),
+    lambda: full_scale_error_pct(0.9, "0.45"),
+    lambda: full_scale_error_pct(1.5, 0.45),
+    lambda: settled_average(1e-3, None, 6.0, 3e-6),
+    lambda: settled_average(1e-3, 1e-3, 0.0, 3e-6),
+    lambda: settled_average(1e-3, 1e-3, 6.0, 0.0),
+    lambda: settled_average(float("nan"), 1e-3, 6.0, 3e-6),
     lambda: worst([]),
     lambda: worst(None),
     lambda: worst([[1.0, -2.0]]),

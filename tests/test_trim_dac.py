@@ -1,6 +1,6 @@
 import pytest
 
-from tools.trim_dac import corrections, dac_figures
+from tools.trim_dac import SETTLED_BOUND, corrections, dac_figures, settled_outputs
 
 
 def outputs(offset, step, slope):
@@ -37,3 +37,45 @@ def test_flat_output_fails():
     values["y128high"] = values["y128low"]
     with pytest.raises(ValueError):
         corrections(**values)
+
+
+# SETTLED HALVES
+
+def halves(outputs, drift=None):
+    drift = drift or {}
+    values = {}
+    for name, y in outputs.items():
+        values[f"{name}_first_v"] = y + drift.get(name, 0.0) / 2
+        values[f"{name}_second_v"] = y - drift.get(name, 0.0) / 2
+    return values
+
+
+def test_settled_outputs_known():
+    outputs = outputs_of(offset=300e-6, step=88e-6, slope=-5.0)
+    values = halves(outputs, {"y0": 20e-6, "y255": -20e-6})
+    settled = settled_outputs(values, list(outputs), -1e-3, 1e-3, "y128low", "y128high")
+    for name, y in outputs.items():
+        assert settled[name] == pytest.approx(y, abs=1e-12)
+
+
+@pytest.mark.parametrize("drift", [30e-6, -30e-6])
+def test_settled_outputs_unsettled_fails(drift):
+    # 30 uV at G1's output with a gain of 5 is 6 uV at the input, past the bound
+    outputs = outputs_of(offset=0.0, step=88e-6, slope=5.0)
+    values = halves(outputs, {"y127": drift})
+    with pytest.raises(ValueError, match="not settled"):
+        settled_outputs(values, list(outputs), -1e-3, 1e-3, "y128low", "y128high")
+    assert SETTLED_BOUND < 6e-6
+
+
+def test_settled_outputs_missing_half():
+    outputs = outputs_of(offset=0.0, step=88e-6, slope=5.0)
+    values = halves(outputs)
+    del values["y255_second_v"]
+    with pytest.raises(KeyError):
+        settled_outputs(values, list(outputs), -1e-3, 1e-3, "y128low", "y128high")
+
+
+def outputs_of(offset, step, slope):
+    values = outputs(offset, step, slope)
+    return {name: values[name] for name in ("y128low", "y128high", "y0", "y127", "y255")}

@@ -127,6 +127,20 @@ def bits_from_samples(values, threshold):
     return (values > threshold).astype(np.int8)
 
 
+def clock_bits(t, v, ts, first, last, supply):
+    """Bits of clocks first to last - 1, read 5 ns before each falling clock edge.
+
+    bs moves just after each rising clk edge at (k + 1/2) Ts, so it is steady there.
+    """
+    ts = _scalar(ts, "ts", positive=True)
+    supply = _scalar(supply, "supply", positive=True)
+    first, last = int(_scalar(first, "first")), int(_scalar(last, "last"))
+    if not 0 <= first < last:
+        raise ValueError("first and last: need 0 <= first < last")
+    cycles = np.arange(first, last)
+    return bits_from_samples(sample_at(t, v, (cycles + 1) * ts - 5e-9), supply / 2)
+
+
 # BITSTREAM MEAN
 
 def bitstream_mean(bits):
@@ -148,6 +162,37 @@ def mean_error_pct(measured, ideal):
     if np.shape(measured) != np.shape(ideal):
         raise ValueError("measured and ideal differ in shape")
     return 100 * np.abs(measured - ideal)
+
+
+def full_scale_error_pct(full_mean, half_mean):
+    """Departure of the full-scale mean from twice the half-scale mean, in % of full scale.
+
+    The static gain error scales both means alike and cancels, so what is left is clipping.
+    """
+    full_mean = _scalar(full_mean, "full_mean")
+    half_mean = _scalar(half_mean, "half_mean")
+    for name, value in (("full_mean", full_mean), ("half_mean", half_mean)):
+        if abs(value) > 1:
+            raise ValueError(f"{name}: a bitstream mean lies within -1 and 1")
+    return 100 * abs(full_mean - 2 * half_mean)
+
+
+def settled_average(first, second, slope, bound):
+    """Average over a window from its two halves, which must agree within bound at the input.
+
+    first and second are the halves' averages of an output whose gain from the input is
+    slope; a larger difference means that the run had not settled.
+    """
+    first, second = _scalar(first, "first"), _scalar(second, "second")
+    slope = _scalar(slope, "slope")
+    bound = _scalar(bound, "bound", positive=True)
+    if slope == 0:
+        raise ValueError("slope: the output does not follow the input")
+    drift = abs(first - second) / abs(slope)
+    if drift > bound:
+        raise ValueError(f"not settled: the window's halves differ by {drift * 1e6:.2f} uV at the input, "
+                         f"bound {bound * 1e6:g} uV")
+    return (first + second) / 2
 
 
 def interpolate_null(x1, y1, x2, y2):

@@ -1,4 +1,21 @@
-from tools.measure import interpolate_null
+from tools.measure import interpolate_null, settled_average
+
+# The window's halves may differ by this much at the input. A start error that decays
+# over the window leaves about three times the halves' difference in the average.
+SETTLED_BOUND = 5e-6
+
+
+def settled_outputs(values, names, xlow, xhigh, low, high):
+    """G1's averaged output for each name, from the halves NAME_first_v and NAME_second_v.
+
+    low and high name the two inputs xlow and xhigh at one code, which give the slope.
+    """
+    def whole(name):
+        return (values[f"{name}_first_v"] + values[f"{name}_second_v"]) / 2
+
+    slope = (whole(high) - whole(low)) / (xhigh - xlow)
+    return {name: settled_average(values[f"{name}_first_v"], values[f"{name}_second_v"], slope, SETTLED_BOUND)
+            for name in names}
 
 
 def corrections(xlow, xhigh, y128low, y128high, y0, y127, y255):

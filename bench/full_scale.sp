@@ -1,0 +1,22 @@
+dsm full scale against half scale, DC input, whole circuit
+.param xin=1 vdiff={xin*fullscale}
+.include bench/modulator_circuit.spice
+
+.control
+save v(bs)
+let tstop = ncycc*tsc
+tran 0.2n $&tstop 0 2n
+wrdata bs_full.txt v(bs)
+alterparam xin=0.5
+reset
+tran 0.2n $&tstop 0 2n
+wrdata bs_half.txt v(bs)
+let full_v = fullscalec
+let half_v = fullscalec/2
+let ts_s = tsc
+let nskip = nskipc
+let ncyc = ncycc
+let supply_v = vddc
+print full_v half_v ts_s nskip ncyc supply_v > values.txt
+.endc
+.end
