@@ -1,23 +1,39 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
+CROSSED := ss_cold_lowrc ss_hot_highrc ff_hot_lowrc_lowvdd ff_cold_highrc
 PYTHON ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all modulator test pytest signoff blocks sizing clean
+.PHONY: all modulator test pytest layout signoff blocks crossed sizing png clean
 
 all: test
 
 # MAIN JOB
-modulator:
-	signoff sim signoff/dsm.toml modulator --corner tt
+modulator: layout
+	signoff sim signoff/dsm.toml modulator --corner tt --samples 0
 
 # TESTS, as CI runs them
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+# LAYOUT
+# Benches simulate Magic's extraction of the core with parallel unit transistors merged.
+layout: build/extracted/core_merged.spice
+
+build/layout/core.gds: layout/core.tcl
+	mkdir -p build && $(MAGIC) layout/core.tcl > build/magic.log 2>&1 || (tail -20 build/magic.log; exit 1)
+
+build/extracted/core_merged.spice: build/layout/core.gds ip/core.spice tools/merge_extracted.py
+	signoff extract signoff/core.toml core
+	$(PYTHON) tools/merge_extracted.py build/extracted/core.spice $@
+
+png: build/layout/core.gds
+	$(PYTHON_EXE) layout/png.py
 
 # DESIGN RUNS
 sizing:
@@ -28,6 +44,11 @@ blocks:
 	  for bench in g1_gain phases_gap refsw_settle comparator_dither; do \
 	    signoff sim bench/blocks.toml $$bench --corner $$corner || exit 1; done; done
 	signoff sim bench/blocks.toml comparator_offset --corner tt --samples 20
+
+crossed: layout
+	@for corner in $(CROSSED); do \
+	  for bench in g1_gain phases_gap refsw_settle comparator_dither comparator_offset; do \
+	    signoff sim bench/crossed.toml $$bench --corner $$corner --samples 0 || exit 1; done; done
 
 clean:
 	rm -rf build

@@ -65,12 +65,51 @@ grid. The analysis now runs to 5 kHz and is integrated to 4 kHz.
 Output range at full scale
 --------------------------
 
-With k1*dVref equal to the 0.6 V full scale at tt, a 0.6 V input needs a
-mean of 1.0 and the bitstream clips (4.4% FS error at tt, 28.8% at ff_hot,
-where k1*dVref is 0.46 V). The ideal loop does not go unstable past full
-scale, it only clips (``make sizing``). This stays open in
-``signoff/pending`` as ``full_scale_ff``, with the reasons in the design
-review.
+With k1*dVref equal to the 0.6 V full scale at tt, a 0.6 V input needed a
+mean of 1.0 and the bitstream clipped (4.4% FS error at tt, 28.4% at ff_hot,
+where k1*dVref was 0.46 V). The loop was rescaled: Cf1 to 1.21 pF (k1 = 0.99
+at tt, 0.75 at ff), Cf2 to 71 fF (k2 = 0.20) and the MIM part of C2 to 62 pF,
+so that C2 with the preamp's gates is 72 pF and k2*a2, the ripple that one
+share leaves at int2, stays where the dither was sized. Doubling Cf2 alone
+would double that ripple and reopen the dead zone. The DAC reference went from
+32 to 38 units to hold the trim step. ``make sizing`` gives the range per RC
+corner.
+
+Full-scale row against half scale
+---------------------------------
+
+``full_scale_ff`` first compared the mean at 0.6 V with R1*Cf1's ideal. That
+mean also carries the loop's static gain error, which grows with the input
+(0.8% FS at quarter scale and 2.9% at 0.61 of full scale at tt, 3 to 6% of
+the reading), so the row failed on gain error whether or not the loop clipped.
+The ``full_scale`` bench now runs the whole circuit at 0.6 V and at 0.3 V at
+ff_hot and compares the full-scale mean with twice the half-scale mean. The
+static gain error scales both alike and cancels, so the figure shows clipping,
+and the 512-cycle window's own error (about 0.3% FS a run) is doubled rather
+than quadrupled as it would be against quarter scale.
+
+Offset benches started for one k1
+---------------------------------
+
+The offset and trim_dac decks started int1 at Vin/(2(1+k1)) a side, half a
+6 mV share low, with k1 = 0.667 written in. About 11% of a start error was
+still there after 96 clocks, and with k1 near 1 every null would have moved by
+0.2 to 0.5 mV. ``bench/loop_start.spice`` now reads R1, Cf1, C1, RL, R2x, Cf2
+and C2 from replicas at the corner (``bench/replicas.spice``, held to the
+blocks' sizes by ``tests/test_replicas.py``), starts int1 from them, and
+starts int2 at G1's Thevenin output over 1+k2, read at t = 0 at int1's two
+levels and at code 0, so that int2's start follows the input and the code.
+int2's start mattered more than expected: G1's Thevenin measure cancels int2
+only to about 0.4%, because G1's output resistance is not RL alone, and with
+int2 started at code 128 the far codes drifted by 40 uV at G1's output.
+
+The post-processing now averages each half of the window apart and fails the
+run when the halves differ by more than 5 uV referred to the input. A start
+error that decays over the window leaves about three times the halves'
+difference in the average. Before the rescale the worst run at tt read 3.8 uV
+(``trim_dac``, code 128 at -1 mV). Note that ngspice's own timestep error
+moves int1 by 1 to 2 uV from one clock pair to the next early in a run, so the
+bound cannot be much tighter.
 
 Dither step against SQNR and convergence
 ----------------------------------------

@@ -4,10 +4,10 @@ Design review
 The plan was reviewed before any circuit was drawn, by engineers who had the
 requirements and the plan and nothing else. They worked concrete cases by
 hand: headroom, range, stability and start-up at the worst corner, the search
-sequence, and the CPU time of the longest run. A second reading of the plan
-later added two range and trim cases. Each fault found is kept below with its
-fix and the test or run that covers it. A case that still fails is listed in
-``signoff/pending``.
+sequence, and the CPU time of the longest run. After the first build the plan
+and the built circuits were read again, and the cases were worked on the
+ideal loop model. Each fault found is kept below with its fix and the test or
+run that covers it. A case that still fails is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -71,21 +71,6 @@ fix and the test or run that covers it. A case that still fails is listed in
        2-1 MASH CT Delta-Sigma M", ISSCC 2016, paper 15.3 (discussion of
        Fig. 15.3.1).
      - ``make sizing`` (V1 swing); ``g1_input_swing`` row (pending)
-   * - At the low-RC corner k1*dVref is about 0.46 V, so the bitstream
-       clips at all ones for inputs between 0.46 V and the 0.6 V full scale.
-       No row of the specification sees it, because the function rows use
-       quarter scale.
-     - high
-     - Not fixed. The kit's R and C corners move R1*Cf1 by a factor of 1.67
-       from ss to ff. Raising Cf1 until ff reaches 0.6 V puts k1 near 0.9 at
-       tt, which in the model costs several dB of SQNR and drives G1's input
-       toward 80 mVpp with dither, and leaves under 2% of the trim window for
-       the step's own spread. Note that at tt too a 0.6 V input needs a mean
-       of 1.0. A Cf1 range bit set at test would cure it but
-       changes the ports. The model shows that the loop does not go unstable
-       beyond full scale, it only clips.
-     - ``make sizing`` (overload per RC corner); project row
-       ``full_scale_ff`` in ``signoff/pending``
    * - The most-significant-first sign search ends on the last code below the
        null, so it leaves 0 to 1 LSB rather than half an LSB each way.
      - high
@@ -94,3 +79,58 @@ fix and the test or run that covers it. A case that still fails is listed in
        ends within half a step of the null in normal mode.
      - ``g1_gain`` block bench (``test_shift_uv`` is half of ``g1_step_uv``);
        ``offset_trimmed`` row (pending, trim search not built)
+   * - At the low-RC corner k1*dVref was 0.46 V, so a 0.6 V input clipped at
+       all ones (28.4% FS on the transistors at ff_hot) and the -6 dBFS tone
+       sat 3.7 dB under that corner's reference.
+     - high
+     - The loop was rescaled: k1 = 0.99 at tt (Cf1 1.21 pF), k2 = 0.20
+       (Cf2 71 fF), C2 = 72 pF with the preamp's gates, DAC reference from 32
+       to 38 units. The ideal loop converts to 1.21 of full scale at ff within
+       2% FS and gives 85.3 to 89.1 dB at -6 dBFS over the RC corners.
+     - ``full_scale_ff`` row (``full_scale`` bench, full scale against twice
+       half scale at ff_hot); ``make sizing`` (range and tone per RC corner)
+   * - Doubling Cf2 without C2 doubles the ripple that one share leaves at
+       int2 (0.93 mV against the 0.5 mV dither) and reopens the dead zone,
+       about +-60 uV at ss.
+     - high
+     - C2 doubles with Cf2, so k2*a2 stays at its built value (0.00098
+       against 0.00103).
+     - ``make sizing`` (shorted-input sweep per RC corner)
+   * - With dither the ones count over 65536 clocks still reverses by a count
+       or two between 10 uV steps and departs from ideal by up to 50 uV at the
+       input, so the first covering test (a monotonic count, no flat stretch
+       over 20 uV) cannot hold for a one-bit loop.
+     - medium
+     - The test is replaced by two figures of the shorted-input sweep: the
+       largest count error referred to the input and the number of sign errors
+       beyond half a trim step. The trim budget takes the residual of the whole
+       search over 600 offsets, not half a step.
+     - ``make sizing`` (count error and sign errors per RC corner, search
+       residual); ``offset_trimmed`` row (pending, trim search not built)
+   * - With the new coefficients the comparator's gain to the input,
+       (1+k1)(1+k2)/G1, rises to 0.23, and the trimmed-offset sum on the worst
+       of ten seeds reaches about 160 uV against 150 uV.
+     - high
+     - The comparator's offset is brought to 0.075 mV sigma at int2 and the
+       budget is written at tt with each share measured (design notes,
+       trimmed-offset budget).
+     - ``comparator_offset`` block bench over 20 seeds; the budget in
+       ``doc/design_notes.rst``; ``offset_trimmed`` row (pending)
+   * - The offset and trim_dac benches started int1 from k1 = 0.667 written
+       into the deck, which would move every null by 0.2 to 0.5 mV once k1
+       changed and bias the trim steps by 1 to 2%.
+     - high
+     - Start states of both integrators are computed at each corner from
+       replicas of R1, Cf1, C1, RL, R2x, Cf2 and C2, and int2's start follows
+       the input and the code. The post-processing fails a run whose window
+       halves differ by more than 5 uV at the input. The trim steps were
+       measured again with the new start before the unit was chosen.
+     - settled check in ``bench/offset_post.py`` and ``bench/trim_dac_post.py``;
+       ``trim_step`` and ``trim_span`` rows at every corner
+   * - A search run again at each supply and temperature point reads within a
+       step of no change, whatever the drift, so ``offset_drift`` could never
+       fail.
+     - medium
+     - The trim bench searches at 27 C and 1.8 V and applies that code at the
+       row's supply and temperature.
+     - ``offset_drift`` row, with the trim bench (pending, not built)

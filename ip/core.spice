@@ -88,10 +88,4 @@ xitn testb test vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xut st dacg vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xstp g1p test st vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xstd vdd testb st vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* Wire load (estimate, drop once drawn)
-cwgp g1p vss 60f
-cwgn g1n vss 60f
-cwt tail vss 40f
-cwd dacg vss 200f
 .ends core

@@ -47,7 +47,7 @@ def dither_threshold(count, amplitude=DITHER_AMPLITUDE, seed=LFSR_SEED):
 class Loop:
     r1: float = 100e3  # ohm a side
     c1: float = 122.7e-12  # differential, CM caps included
-    cf1: float = 1.221e-12
+    cf1: float = 1.208e-12
     r2: float = 346e3  # ohm a side, G1 load included
     c2: float = 72e-12  # preamp gates included
     cf2: float = 70.6e-15

@@ -84,6 +84,35 @@ def count_sweep(loop, dither):
     return error[worst], offsets[worst], int(wrong.sum()), worst_wrong
 
 
+# TRIM SEARCH
+
+SEARCH_OFFSETS = 600
+SEARCH_SPAN = 1.5e-3
+SEARCH_SEED = 7
+
+
+def search_residual(loop, dither, step=TRIM_STEP):
+    """Worst offset left after the 8-bit sign search, over random offsets within the span.
+
+    The search runs in test mode, where the correction sits half a step low, sets each bit
+    from the MSB and keeps it unless the ones count exceeds half. Normal mode then reads
+    the offset plus the correction of the final code.
+    """
+    offsets = np.random.default_rng(SEARCH_SEED).uniform(-SEARCH_SPAN, SEARCH_SPAN, SEARCH_OFFSETS)
+    code = np.zeros(offsets.size, dtype=int)
+    clocks = SWEEP_SETTLE + SWEEP_CLOCKS
+    threshold = np.repeat(dither_threshold(clocks, dither)[:, None], offsets.size, axis=1)
+    for bit in range(7, -1, -1):
+        trial = code | (1 << bit)
+        test_correction = (trial - 128) * step
+        trace = simulate(loop, np.tile(offsets + test_correction, (clocks, 1)), threshold)
+        ones = np.sum(trace.d[SWEEP_SETTLE:] == 1, axis=0)
+        code = np.where(ones - SWEEP_CLOCKS // 2 <= 0, trial, code)
+    residual = offsets + (code - 127.5) * step
+    worst = int(np.argmax(np.abs(residual)))
+    return residual[worst], offsets[worst], np.percentile(np.abs(residual), 90)
+
+
 # OVERLOAD
 
 def overload(loop):
@@ -111,6 +140,7 @@ def main():
         sqnr, swing = tone(loop, corner["dither"])
         fraction = overload(loop)
         error, error_at, wrong, wrong_at = count_sweep(loop, corner["dither"])
+        residual, residual_at, tenth = search_residual(loop, corner["dither"])
 
         print(f"\n{name}: R and C x{corner['scale']:g}, G1 {corner['g1']:g}, dither {corner['dither'] * 1e3:g} mV")
         print(f"  a1 {loop.a1:.5f}  k1 {loop.k1:.3f}  a2 {loop.a2:.5f}  k2 {loop.k2:.3f}  r {loop.r:.2f}  eps {loop.eps:.4f}")
@@ -122,6 +152,9 @@ def main():
         print(f"  count error {error * 1e6:+6.1f} uV at the input, worst at {error_at * 1e6:+.0f} uV")
         where = "" if wrong_at is None else f", worst at {wrong_at * 1e6:+.0f} uV"
         print(f"  sign errors beyond half a step {wrong}{where}")
+        print(f"  search residual {residual * 1e6:+6.1f} uV, worst of {SEARCH_OFFSETS} offsets within "
+              f"+-{SEARCH_SPAN * 1e3:g} mV, at {residual_at * 1e6:+.0f} uV; "
+              f"one offset in ten leaves more than {tenth * 1e6:.1f} uV")
 
 
 if __name__ == "__main__":

@@ -28,11 +28,11 @@ def test_dc_mean_with_dither():
 
 def test_coefficients():
     loop = Loop(g1=10.0)
-    assert loop.k1 == pytest.approx(1.0, abs=2e-3)
-    assert loop.k1 * loop.dvref == pytest.approx(0.9, abs=2e-3)
+    assert loop.k1 == pytest.approx(0.99, abs=2e-3)
+    assert loop.k1 * loop.dvref == pytest.approx(0.891, abs=2e-3)
     assert loop.a1 == pytest.approx(0.00985, abs=1e-5)
     assert loop.k2 == pytest.approx(0.200, abs=1e-3)
-    assert loop.eps == pytest.approx(0.040, abs=2e-4)
+    assert loop.eps == pytest.approx(0.0402, abs=2e-4)
     assert loop.a2 == pytest.approx(0.00490, abs=1e-5)
 
 
