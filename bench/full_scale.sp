@@ -5,11 +5,11 @@ dsm full scale against half scale, DC input, whole circuit
 .control
 save v(bs)
 let tstop = ncycc*tsc
-tran 0.2n $&tstop 0 2n
+tran 0.2n $&tstop 0 20n
 wrdata bs_full.txt v(bs)
 alterparam xin=0.5
 reset
-tran 0.2n $&tstop 0 2n
+tran 0.2n $&tstop 0 20n
 wrdata bs_half.txt v(bs)
 let full_v = fullscalec
 let half_v = fullscalec/2

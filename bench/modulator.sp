@@ -12,7 +12,7 @@ ac lin 1 1meg 1meg
 let cf1 = imag(-i(vcf1))/(2*pi*1e6)
 set cf1 = $&cf1
 let tstop = ncycc*tsc
-tran 0.2n $&tstop 0 2n
+tran 0.2n $&tstop 0 20n
 let t0 = nskipc*tsc
 let t1 = ncycc*tsc
 meas tran idd avg i(vdd) from=$&t0 to=$&t1

@@ -15,7 +15,7 @@ set tm = $&tm
 set t1 = $&t1
 
 * The window's two halves are kept apart so that the post-processing can tell a settled run.
-tran 0.5n $t1 0 2n
+tran 0.5n $t1 0 20n
 let g1d = v(g1p)-v(g1n) + $ratio*(v(g1p)-v(g1n)-v(int2p)+v(int2n))
 meas tran ylowa avg g1d from=$t0 to=$tm
 meas tran ylowb avg g1d from=$tm to=$t1
@@ -23,7 +23,7 @@ set ylowa = $&ylowa
 set ylowb = $&ylowb
 alterparam vdiff=1m
 reset
-tran 0.5n $t1 0 2n
+tran 0.5n $t1 0 20n
 let g1d = v(g1p)-v(g1n) + $ratio*(v(g1p)-v(g1n)-v(int2p)+v(int2n))
 meas tran yhigha avg g1d from=$t0 to=$tm
 meas tran yhighb avg g1d from=$tm to=$t1

@@ -46,6 +46,12 @@ xint2 g1p g1n int2p int2n cf2a cf2b 0 int2
 * Preamp gate load on int2, 10 pF differential (cin_pf of comparator_offset at tt)
 cpre int2p int2n {cpre}
 
+* STEP CONTROL
+* At the default reltol a 2 ns step cap moved the offset at tt by 73 uV from runs at reltol
+* 1e-4, where 2 ns and 10 ns caps agree within 1 uV. A 20 ns cap with trtol 20 reads within
+* 2 uV of them and runs 2.9 times faster.
+.options trtol=20
+
 * REPLICAS
 * G1's output node also carries int2, which settles over a hundred cycles. The benches
 * average G1's Thevenin voltage, v(g1) + RL/R2x*(v(g1) - v(int2)), which int2 does not move.

@@ -15,7 +15,7 @@ set tm = $&tm
 set t1 = $&t1
 
 * CODE 128 AT TWO INPUTS
-tran 0.5n $t1 0 2n
+tran 0.5n $t1 0 20n
 let g1d = v(g1p)-v(g1n) + $ratio*(v(g1p)-v(g1n)-v(int2p)+v(int2n))
 meas tran c128lowa avg g1d from=$t0 to=$tm
 meas tran c128lowb avg g1d from=$tm to=$t1
@@ -23,7 +23,7 @@ set y128lowa = $&c128lowa
 set y128lowb = $&c128lowb
 alterparam vdiff=1m
 reset
-tran 0.5n $t1 0 2n
+tran 0.5n $t1 0 20n
 let g1d = v(g1p)-v(g1n) + $ratio*(v(g1p)-v(g1n)-v(int2p)+v(int2n))
 meas tran c128higha avg g1d from=$t0 to=$tm
 meas tran c128highb avg g1d from=$tm to=$t1
@@ -34,7 +34,7 @@ set y128highb = $&c128highb
 alterparam vdiff=0
 alterparam b7=0
 reset
-tran 0.5n $t1 0 2n
+tran 0.5n $t1 0 20n
 let g1d = v(g1p)-v(g1n) + $ratio*(v(g1p)-v(g1n)-v(int2p)+v(int2n))
 meas tran c0a avg g1d from=$t0 to=$tm
 meas tran c0b avg g1d from=$tm to=$t1
@@ -48,7 +48,7 @@ alterparam b2=1
 alterparam b1=1
 alterparam b0=1
 reset
-tran 0.5n $t1 0 2n
+tran 0.5n $t1 0 20n
 let g1d = v(g1p)-v(g1n) + $ratio*(v(g1p)-v(g1n)-v(int2p)+v(int2n))
 meas tran c127a avg g1d from=$t0 to=$tm
 meas tran c127b avg g1d from=$tm to=$t1
@@ -56,7 +56,7 @@ set y127a = $&c127a
 set y127b = $&c127b
 alterparam b7=1
 reset
-tran 0.5n $t1 0 2n
+tran 0.5n $t1 0 20n
 let g1d = v(g1p)-v(g1n) + $ratio*(v(g1p)-v(g1n)-v(int2p)+v(int2n))
 meas tran c255a avg g1d from=$t0 to=$tm
 meas tran c255b avg g1d from=$tm to=$t1

@@ -86,7 +86,9 @@ let offset = threshold*1e3
 * DELAY, KICKBACK AND CURRENT
 * The first falling edge is the strobe and q starts low. The input is 0.1 mV above threshold
 * for the delay, then 0.1 mV below and 20 mV either side for the kickback of each decision.
-* Waveforms are resampled every 50 ps, so sample n is at n*50 ps.
+* Waveforms are resampled every 50 ps, so sample n is at n*50 ps. The kickback is read up to
+* 260 ns, just ahead of the next strobe, so that it includes the StrongARM gates reconnecting
+* to the preamp at the rising edge.
 while case lt 4
   let half = (threshold + drives[case])/2
   let nhalf = -half
@@ -96,10 +98,10 @@ while case lt 4
   linearize v(d) v(clk) v(inp) v(inn) i(vblock)
   let vdiff = v(inp) - v(inn)
   let before = vdiff[380]
-  let after = vdiff[2600]
+  let after = vdiff[5200]
   let step = abs(after - before)*1e6
-  let peak = abs(vecmax(vdiff[400,2600]) - before)*1e6
-  let peaklow = abs(vecmin(vdiff[400,2600]) - before)*1e6
+  let peak = abs(vecmax(vdiff[400,5200]) - before)*1e6
+  let peaklow = abs(vecmin(vdiff[400,5200]) - before)*1e6
   if peaklow gt peak
     let peak = peaklow
   end
