@@ -136,3 +136,140 @@ redone from the drawn size (one met3 plate of 200 um2 at about 0.013 fF/um2
 plus short wiring, 6 fF), and RL was raised to 84 kohm, which sets G1 to
 10.25 at tt and 8.3 at ff_hot. The error became 0.8% FS at tt and 1.6% at
 ff_hot.
+
+Crossed corners
+---------------
+
+The locked corners move process, supply, temperature and the passives
+together. Each block's shortest bench was also run once at four crossings
+(``bench/crossed.toml``, ``make crossed``): ss at 0 C and 1.71 V with low R
+and C (ss_cold_lowrc), ss at 85 C and 1.71 V with high R and C
+(ss_hot_highrc), ff at 85 C and 1.71 V with low R and C
+(ff_hot_lowrc_lowvdd), and ff at 0 C and 1.89 V with high R and C
+(ff_cold_highrc). All figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - ss_cold_lowrc
+     - ss_hot_highrc
+     - ff_hot_lowrc_lowvdd
+     - ff_cold_highrc
+     - Needed
+   * - ``phases_gap``, gap_ns
+     - 4.71
+     - 7.24
+     - 4.22
+     - 7.11
+     - at least 3
+   * - ``refsw_settle``, ron_series_ohm
+     - 75.2
+     - 22.1
+     - 8.8
+     - 7.6
+     - at most 100
+   * - ``refsw_settle``, ron_cf_ohm
+     - 1427
+     - 1324
+     - 944
+     - 1060
+     - at most 2000
+   * - ``g1_gain``, gain
+     - 8.98
+     - 10.56
+     - 8.24
+     - 12.15
+     - near 10 (8.3 at ff_hot)
+   * - ``trim_dac`` at 27 C, step_uv
+     - 76.3
+     - 99.2
+     - 77.3
+     - 104.9
+     - 60 to 100
+   * - ``trim_dac`` at 27 C, span_mv
+     - 9.73
+     - 12.65
+     - 9.86
+     - 13.35
+     - at least 10
+
+Every block works at the crossings. The trim window does not hold: the span
+falls to 9.73 mV with ss transistors and low R and C, and the step reaches
+104.9 uV with ff transistors and high R and C. The step at the input is
+(1+k1)*2*Iu/gm. R and C alone move 1+k1 from 1.75 to 2.24, a ratio of 1.28,
+while the two trim rows together allow 100/78.4 = 1.275. At the locked
+corners the DAC step at G1's input partly cancels this, because it is about 3%
+smaller with ss transistors, which come with high R and C, and the window
+closes with 0.75% to spare at each end. At the crossings the two trends add. The DAC step also falls by 2.6% from 1.89 V to
+1.71 V. With a unit that is a fixed fraction of G1's tail no unit size meets
+both rows at every crossing, so the case is listed in ``signoff/pending``
+(``crossed_trim_window``) with these figures.
+
+Comparator offset against the trimmed-offset budget
+---------------------------------------------------
+
+With k1 near 1 and k2 = 0.2 the comparator's offset reaches the input through
+(1+k1)(1+k2)/G1 = 0.23 at tt, and the budget asks for at most 0.075 mV sigma
+at int2. The comparator as built reads 0.116 mV sigma over 20 seeds at tt
+(``comparator_offset``, schematic). Switching off one group's mismatch at a
+time on the same seeds split it as follows: preamp pair 73 uV, StrongARM pair
+59 uV, preamp loads 39 uV, and 35 uV for the rest (latch nFETs, cascodes,
+dither sinks). Five changes were tried, each over 20 seeds at tt and at the
+three corners, and none was kept:
+
+- A StrongARM pair of four times the area (64/4 or 128/2) kicked the preamp
+  outputs harder. The kick at int2 rose to 0.85 to 1.0 mV, the cascodes' share
+  tripled and the delay reached 15 to 22 ns.
+- Minimum pFET switches between the preamp outputs and the StrongARM gates,
+  opened by clkb before the strobe, with the StrongARM tail reset to vdd,
+  reached 0.068 mV sigma (preamp pair 1000/9.5, StrongARM 256/1, latch 8/1).
+  Each held gate then loads the preamp's 225 kohm output with 2.2 pF, so the
+  gates had not settled in the 97 ns between a dither change and the strobe.
+  The dither step fell to 0.14 mV at ss_cold (0.37 mV as built) and the
+  decision delay rose to 53 ns.
+- The same without the tail reset read 0.078 mV sigma, with a kick of 34 to
+  88 uV at int2 when the gates reconnect, and a dither step of 0.08 mV at
+  ss_cold.
+- Load resistors four times wider (w=2.85) cut the preamp's bandwidth from
+  16 to 6.4 MHz at tt and the dither step to 0.41 mV.
+- Doubling the preamp current to keep that bandwidth raised its input
+  capacitance to 22 pF and the supply current by 9.4 uA, with a dither step of
+  0.43 mV.
+
+The dither moves 97 ns before the strobe, so every added pole at the preamp
+outputs eats into the dither step. Chopping the preamp input, or a reset of
+the StrongARM tail near the gates' common mode, remain to be tried. The
+comparator stays as built, and the shortfall is listed in ``signoff/pending``
+(``comparator_offset_budget``).
+
+Trimmed-offset budget at tt
+---------------------------
+
+Each share is measured at tt, on the worst of ten seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share
+     - uV
+     - Source
+   * - Search residual, exceeded by one offset in ten
+     - 62.5
+     - ``make sizing``, whole 8-bit search on the ideal loop over 600
+       offsets within +-1.5 mV (the worst of the 600 leaves 94.5 uV)
+   * - DAC step error at the final code
+     - 21
+     - ``trim_dac`` over 20 seeds on the extracted core, largest departure of
+       the 127-to-128 step (70.5 to 109.8 uV) from the mean step (88.8 uV)
+   * - Comparator share, twice its sigma
+     - 53
+     - 0.116 mV sigma at int2 (``comparator_offset``, 20 seeds) times
+       (1+k1)(1+k2)/G1 = 1.99 x 1.20 / 10.42
+   * - Linear sum
+     - 136.5
+     - at most 140 wanted, 150 allowed
+
+The sum stays under 140 uV only with the residual that one offset in ten
+exceeds. With the worst residual of the 600 offsets it comes to 168.5 uV.
+The ``offset_trimmed`` row, measured once the trim bench exists, decides.

@@ -23,40 +23,52 @@ its idle patterns.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, run by
-`signoff` on `signoff/dsm.toml`. The core is not drawn yet, so no figure is
-from an extracted layout, and the rows that the specification holds on the
-extracted core are met here on the schematic only. Open items are listed in
+Figures come from one `signoff run` of `signoff/dsm.toml` and `signoff/core.toml`
+in a clean clone (the CI run), worst corner shown. The core (R1, G1 and its
+trim DAC) is drawn and every bench simulates its extracted netlist, so the
+figures below are from the extracted core with the other blocks on the
+schematic with estimated wire loads. Open items are listed in
 `signoff/pending`, which every run prints.
 
-Figures below come from one `signoff run signoff/dsm.toml` in a clean clone
-(the CI run), worst corner shown, all on the schematic.
+RESULTS_TABLE
 
-| Row | Limit | Figure | Where | Status |
+The planted faults are caught: `tests/faults/trim_msb_swapped.patch` (the
+trim MSB steered to the wrong side) makes `trim_span` fail, and
+`tests/faults/dac_bits_swapped.patch` (DAC bits 1 and 2 swapped in the layout)
+makes LVS of the core fail. The block benches (`make blocks`, schematic) gave
+at tt: G1 gain 10.25 (8.3 at ff_hot), comparator offset 0.116 mV sigma over 20
+seeds, dither step +-0.51 mV, phase gap 5.6 ns (4.0 ns at ff_hot).
+`make sizing` gives the ideal loop's SQNR, range, count error and search
+residual at each RC corner. The crossed corners (`make crossed`) are tabled in
+`doc/design_notes.rst`.
+
+### Run times
+
+The transient benches run with a 20 ns step cap and a raised trtol. At the
+default reltol the old 2 ns cap made many short steps that added error: the
+offset at tt read 125 uV against 52 uV from runs at reltol 1e-4, and the new
+setting reads 54 uV. Times below are from runs at tt on the schematic of the
+first build, on a machine shared with other runs. All are `signoff sim` runs
+except the modulator's after row, which is ngspice on the deck that signoff
+generated, with the one change.
+
+| Bench | Before, CPU s | After, CPU s | Gain | Figures before and after |
 |---|---|---|---|---|
-| function_typical | at most 2 %FS | 0.80 %FS | tt, quarter scale | met |
-| function_corners | at most 2 %FS | 1.24 %FS (0.80 tt, 1.11 ss_cold) | ff_hot | met |
-| power | at most 130 uW | 52.1 uW | tt | met |
-| offset_untrimmed_sigma | at most 2000 uV | 417 uV sigma | tt, 20 seeds, code 128 | met |
-| trim_span | at least 10 mV | 10.42 mV (11.44 tt, 11.96 ss_cold) | ff_hot, 27 C | met |
-| trim_step | 60 to 100 uV | 81.7 to 93.9 uV (90.1 tt) | ss_cold worst, 27 C | met |
-| noise | at most 8 uVrms | 5.72 uVrms (5.28 tt, 4.84 ff_hot) | ss_cold, 85 C, .noise estimate | met on the schematic; the row is held on the extracted core, not drawn yet |
-| offset_trimmed, offset_drift | 150 uV, 1 mV | not measured | | pending: trim search and trim bench not built |
-| sndr, g1_input_swing | 72 dB, 80 mVpp | not measured | | pending: model bench not built; the ideal-loop sizing run gives 82.9 dB and 50 mVpp |
-| model_agreement | 2 %FS | not measured | | pending: model bench not built |
-| trim_bench, trim_reset, trim_routed, trim_setup, trim_hold | | not measured | | pending: trim search RTL not built |
-| full_scale_ff (project row) | at most 2 %FS | 28.4 %FS | ff_hot, 0.6 V input | missed: the bitstream clips at all ones above k1 dVref = 0.46 V |
+| modulator | 1101 | 391 | 2.8 | mean error 0.80 and 0.80 %FS, power 52.1 and 51.5 uW |
+| offset | 202 | 70 | 2.9 | offset 125.1 and 54.0 uV (52.0 uV at reltol 1e-4) |
+| trim_dac | 487 | 188 | 2.6 | step 90.1 and 88.1 uV, span 11.44 and 11.24 mV |
 
-The planted fault (`tests/faults/trim_msb_swapped.patch`, the trim MSB steered
-to the wrong side) makes `trim_span` fail, as it must. The block benches
-(`make blocks`) gave, at tt: G1 gain 10.25 (8.3 at ff_hot), comparator offset
-0.116 mV sigma over 20 seeds, dither step +-0.51 mV, phase gap 5.6 ns (4.0 ns
-at ff_hot).
+The offset and trim_dac benches keep their 96 settling clocks, because with 48
+the halves of the window differed by 7 uV at the input, past the 5 uV bound.
+On the rescaled loop with the extracted core, one whole-circuit run at tt took
+457 s (0.84 %FS, 54.0 uW) and the full_scale bench's two runs at ff_hot took
+800 s, both with other runs sharing the machine.
+CI_TIMES
 
 ## Getting started
 
-The machine needs ngspice, the SKY130A PDK under `$PDK_ROOT`, Python 3 with
-NumPy, and `signoff`, the project's sign-off tool (on the PATH). `signoff`
+The machine needs ngspice, Magic, the SKY130A PDK under `$PDK_ROOT`, Python 3
+with NumPy, and `signoff`, the project's sign-off tool (on the PATH). `signoff`
 judges every bench against the specification's limits. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all
 that failed is listed in `signoff/pending`.
@@ -66,18 +78,14 @@ Two commands do all the work on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make modulator` | The main job: the whole circuit converts a quarter-scale DC input at the typical corner and prints the bitstream mean, its ideal value and the error |
-| `bash .ci/run` | Installs the Python packages, runs the tests (`make test`: pytest, then `signoff run` on each configuration in `signoff/`) |
+| `bash .ci/run` | Installs the Python packages, runs the tests (`make test`: pytest, the core's layout and extraction, then `signoff run` on each configuration in `signoff/`) and prints CI's wall and CPU time |
 
-Other targets: `make sizing` runs the loop model's sizing script, and
-`make blocks` runs the block benches (G1, trim DAC steps, phases, switches,
-comparator offset over 20 seeds and its dither steps).
-
-One whole-circuit run (576 clocks, about 140 us of circuit time) takes
-5.2 minutes on one core of this machine, and about 7 minutes while the other
-benches share the cores. The whole CI run, tests and `signoff run` with its
-fault rerun, took 18 minutes (1072 s) on 8 cores, of which the `spec` check
-took about 800 s and the fault 256 s. A machine with 2 cores should take about
-three times as long.
+Other targets: `make layout` draws the core in Magic and writes its merged
+extraction, `make png` redraws `doc/core_layout.png` from the layout,
+`make sizing` runs the loop model's sizing script, `make blocks` runs the
+block benches (G1, trim DAC steps, phases, switches, comparator offset over 20
+seeds and its dither steps), and `make crossed` runs them at the crossed
+corners.
 
 ## Ports
 
@@ -98,9 +106,10 @@ three times as long.
 | Path | Contents |
 |---|---|
 | `ip/` | one SPICE subcircuit a block: int1, core (R1, G1, trim DAC), int2, comparator, refsw, phases, bias, and the top `dsm` |
-| `bench/` | ngspice decks of the specification's rows and their post-processing, `bench/blocks/` the block benches |
+| `layout/` | the Magic script that draws the core, and the script that renders its PNG |
+| `bench/` | ngspice decks of the specification's rows and their post-processing, their shared circuit, replicas and start states; `bench/blocks/` the block benches, `bench/crossed.toml` the crossed corners |
 | `model/` | the Python loop model and its sizing script |
-| `tools/` | measurement code used by the benches |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `tools/` | measurement code used by the benches, and the merge of the core's extracted netlist |
+| `signoff/` | the configurations (`dsm.toml`, `core.toml`), the locked limits and the pending list |
 | `tests/` | pytest, planted faults in `tests/faults/` |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes and the drawn core |
