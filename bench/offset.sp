@@ -1,5 +1,5 @@
 dsm offset, D alternating, mid trim code
-.param vdiff=-1m nsettle=96 navg=32
+.param vdiff=-1m nsettle=128 navg=32
 .include bench/offset_circuit.spice
 .include bench/trim_code.spice
 .include bench/loop_start.spice

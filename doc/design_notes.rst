@@ -111,6 +111,18 @@ difference in the average. Before the rescale the worst run at tt read 3.8 uV
 moves int1 by 1 to 2 uV from one clock pair to the next early in a run, so the
 bound cannot be much tighter.
 
+The first CI run with the faster step control (20 ns cap, trtol 20) failed
+the bound at ss_cold: every one of trim_dac's five runs drifted upward alike,
+by 24 to 27 uV at G1's output between the halves, 5.08 uV at the input. A
+drift that is the same at every code and input points at the solver's charge
+error settling with int1's time constant, not at the computed start. The
+settling was lengthened from 96 to 128 clocks, which brings the worst half
+difference at ss_cold to 3.2 uV. Differences of two runs (trim step and span)
+do not see such a drift, but a null does: trim_dac's zero moved to 68 uV at
+ss_cold. The solver settings were checked against reltol 1e-4 at tt only, so
+they must be checked at ss_cold as well before a trimmed offset rests on a
+null there.
+
 Dither step against SQNR and convergence
 ----------------------------------------
 
@@ -136,6 +148,21 @@ redone from the drawn size (one met3 plate of 200 um2 at about 0.013 fF/um2
 plus short wiring, 6 fF), and RL was raised to 84 kohm, which sets G1 to
 10.25 at tt and 8.3 at ff_hot. The error became 0.8% FS at tt and 1.6% at
 ff_hot.
+
+Extracted core 17 times slower to simulate
+------------------------------------------
+
+Magic's extraction of the drawn core keeps every unit and finger as its own
+transistor: 780 of them, 197 of which are shorted dummies, against 53
+instance lines in the schematic. A 20 us transient of the core alone took
+50.5 s on that netlist against 2.3 s on the schematic, which would have put
+every whole-circuit run past CI's time. ``tools/merge_extracted.py`` merges
+parallel transistors of equal model, W, L, gate and bulk into one instance
+whose ``m`` and ``mult`` are the count, so each merged device keeps the
+mismatch sigma of its total area, and drops the dummies. Every extracted
+capacitance stays. The merged netlist ran the same transient in 3.0 s with the
+output swing within 0.3%, and signoff checks it against the schematic through
+the core's ``extracted`` key.
 
 Crossed corners
 ---------------
@@ -181,6 +208,30 @@ and C (ss_cold_lowrc), ss at 85 C and 1.71 V with high R and C
      - 8.24
      - 12.15
      - near 10 (8.3 at ff_hot)
+   * - ``comparator_dither``, step_rise_mv
+     - 0.50
+     - 0.18
+     - 0.70
+     - 0.40
+     - near 0.5 (0.37 to 0.68 at the locked corners)
+   * - ``comparator_offset``, delay_ns
+     - 11.9
+     - 15.8
+     - 11.4
+     - 7.7
+     - 9.4 to 13.8 at the locked corners
+   * - ``comparator_offset``, cin_pf
+     - 10.3
+     - 20.3
+     - 9.7
+     - 10.7
+     - 9.6 to 10.6 at the locked corners
+   * - ``comparator_offset``, kick_peak_uv
+     - 41
+     - 177
+     - 192
+     - 284
+     - 180 to 209 at the locked corners
    * - ``trim_dac`` at 27 C, step_uv
      - 76.3
      - 99.2
@@ -194,7 +245,13 @@ and C (ss_cold_lowrc), ss at 85 C and 1.71 V with high R and C
      - 13.35
      - at least 10
 
-Every block works at the crossings. The trim window does not hold: the span
+Every block works at the crossings, with two exceptions. With ss transistors
+at 85 C, 1.71 V and high R the comparator's dither step falls to 0.18 mV and
+its input capacitance doubles to 20.3 pF, which suggests that the preamp pair
+is close to leaving saturation under the larger drop of its high-R loads.
+That is half the step that the idle-pattern sizing assumed at ss. It is listed
+in ``signoff/pending`` (``crossed_comparator_dither``) and has not been
+mended. The trim window does not hold either: the span
 falls to 9.73 mV with ss transistors and low R and C, and the step reaches
 104.9 uV with ff transistors and high R and C. The step at the input is
 (1+k1)*2*Iu/gm. R and C alone move 1+k1 from 1.75 to 2.24, a ratio of 1.28,

@@ -111,11 +111,14 @@ run that covers it. A case that still fails is listed in ``signoff/pending``.
        (1+k1)(1+k2)/G1, rises to 0.23, and the trimmed-offset sum on the worst
        of ten seeds reaches about 160 uV against 150 uV.
      - high
-     - The comparator's offset is brought to 0.075 mV sigma at int2 and the
-       budget is written at tt with each share measured (design notes,
-       trimmed-offset budget).
+     - Not fixed. The comparator reads 0.116 mV sigma at int2 over 20 seeds
+       against the 0.075 mV wanted, and five sizing and switch changes broke
+       the dither step or the decision delay. The budget is written at tt with
+       each share measured and closes at 136.5 uV only with the search
+       residual that one offset in ten exceeds (design notes).
      - ``comparator_offset`` block bench over 20 seeds; the budget in
-       ``doc/design_notes.rst``; ``offset_trimmed`` row (pending)
+       ``doc/design_notes.rst``; ``comparator_offset_budget`` and
+       ``offset_trimmed`` in ``signoff/pending``
    * - The offset and trim_dac benches started int1 from k1 = 0.667 written
        into the deck, which would move every null by 0.2 to 0.5 mV once k1
        changed and bias the trim steps by 1 to 2%.
@@ -124,9 +127,11 @@ run that covers it. A case that still fails is listed in ``signoff/pending``.
        replicas of R1, Cf1, C1, RL, R2x, Cf2 and C2, and int2's start follows
        the input and the code. The post-processing fails a run whose window
        halves differ by more than 5 uV at the input. The trim steps were
-       measured again with the new start before the unit was chosen.
+       measured again with the new start before the unit was chosen (87.9,
+       96.3 and 80.8 uV at tt, ss_cold and ff_hot with k1 = 0.67).
      - settled check in ``bench/offset_post.py`` and ``bench/trim_dac_post.py``;
-       ``trim_step`` and ``trim_span`` rows at every corner
+       ``trim_step`` and ``trim_span`` rows at every corner; ``trim_carry``
+       over 20 seeds
    * - A search run again at each supply and temperature point reads within a
        step of no change, whatever the drift, so ``offset_drift`` could never
        fail.

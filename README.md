@@ -58,8 +58,11 @@ generated, with the one change.
 | offset | 202 | 70 | 2.9 | offset 125.1 and 54.0 uV (52.0 uV at reltol 1e-4) |
 | trim_dac | 487 | 188 | 2.6 | step 90.1 and 88.1 uV, span 11.44 and 11.24 mV |
 
-The offset and trim_dac benches keep their 96 settling clocks, because with 48
-the halves of the window differed by 7 uV at the input, past the 5 uV bound.
+The offset and trim_dac benches settle for 128 clocks, not 96. With 48 the
+halves of the window differed by 7 uV at the input, and with 96 the first CI
+run on these settings failed the 5 uV bound at ss_cold by 0.08 uV. With 128
+the worst half difference at ss_cold is 3.2 uV, so both benches run about 2.3
+and 2.1 times faster than before rather than 2.9 and 2.6 times.
 On the rescaled loop with the extracted core, one whole-circuit run at tt took
 457 s (0.84 %FS, 54.0 uW) and the full_scale bench's two runs at ff_hot took
 800 s, both with other runs sharing the machine.
