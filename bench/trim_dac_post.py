@@ -14,7 +14,8 @@ def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     halves = [f"{code}_{half}_v" for code in CODES for half in ("first", "second")]
     values = read_values(run / "values.txt", ["xlow_v", "xhigh_v"] + halves)
-    outputs = settled_outputs(values, CODES, values["xlow_v"], values["xhigh_v"], "y128low", "y128high")
+    outputs, drift = settled_outputs(values, CODES, values["xlow_v"], values["xhigh_v"], "y128low", "y128high")
+    emit("settle_uv", drift, 1e6)
     correction = corrections(values["xlow_v"], values["xhigh_v"], *(outputs[code] for code in CODES))
     for name, value in dac_figures(correction).items():
         emit(name, value)

@@ -103,8 +103,12 @@ int2's start mattered more than expected: G1's Thevenin measure cancels int2
 only to about 0.4%, because G1's output resistance is not RL alone, and with
 int2 started at code 128 the far codes drifted by 40 uV at G1's output.
 
-The post-processing now averages each half of the window apart and fails the
-run when the halves differ by more than 5 uV referred to the input. A start
+The post-processing now averages each half of the window apart and prints the
+largest difference of two halves referred to the input (``settle_uv``), which
+the project rows ``offset_settled``, ``trim_dac_settled`` and
+``trim_dac_settled_seeds`` hold to 5 uV. The check first made the post fail,
+but then a planted fault that bends the DAC also stopped the post, and the
+fault check read an error where ``trim_span`` had to fail. A start
 error that decays over the window leaves about three times the halves'
 difference in the average. Before the rescale the worst run at tt read 3.8 uV
 (``trim_dac``, code 128 at -1 mV). Note that ngspice's own timestep error
@@ -163,6 +167,15 @@ mismatch sigma of its total area, and drops the dummies. Every extracted
 capacitance stays. The merged netlist ran the same transient in 3.0 s with the
 output swing within 0.3%, and signoff checks it against the schematic through
 the core's ``extracted`` key.
+
+Planted circuit fault on a drawn block
+--------------------------------------
+
+The planted MSB swap first patched ``ip/core.spice`` alone. Once the core was
+drawn, every run of the faulty copy stopped at the extracted netlist, which no
+longer matched the patched schematic, so the fault check read an error and not
+a failed ``trim_span``. The slip is now planted in the schematic and the
+layout script alike, and the fault rebuilds the layout before it runs.
 
 Crossed corners
 ---------------

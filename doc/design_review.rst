@@ -125,13 +125,13 @@ run that covers it. A case that still fails is listed in ``signoff/pending``.
      - high
      - Start states of both integrators are computed at each corner from
        replicas of R1, Cf1, C1, RL, R2x, Cf2 and C2, and int2's start follows
-       the input and the code. The post-processing fails a run whose window
-       halves differ by more than 5 uV at the input. The trim steps were
+       the input and the code. Project rows fail a run whose window halves
+       differ by more than 5 uV at the input. The trim steps were
        measured again with the new start before the unit was chosen (87.9,
        96.3 and 80.8 uV at tt, ss_cold and ff_hot with k1 = 0.67).
-     - settled check in ``bench/offset_post.py`` and ``bench/trim_dac_post.py``;
-       ``trim_step`` and ``trim_span`` rows at every corner; ``trim_carry``
-       over 20 seeds
+     - rows ``offset_settled``, ``trim_dac_settled`` and
+       ``trim_dac_settled_seeds``; ``trim_step`` and ``trim_span`` rows at
+       every corner; ``trim_carry`` over 20 seeds
    * - A search run again at each supply and temperature point reads within a
        step of no change, whatever the drift, so ``offset_drift`` could never
        fail.

@@ -5,7 +5,7 @@ import pytest
 
 from tools.measure import (bits_from_samples, bitstream_mean, clock_bits, full_scale_error_pct, ideal_mean,
                            integrate_noise, interpolate_null, mean_error_pct, read_wrdata, sample_at,
-                           settled_average, sndr_db, worst)
+                           sndr_db, worst)
 
 WRDATA = """ 0.000000000000000e+00  1.000000000000000e+00  0.000000000000000e+00 -2.500000000000000e-01
  1.000000000000000e-09  1.500000000000000e+00  1.000000000000000e-09 -5.000000000000000e-01
@@ -204,22 +204,6 @@ def test_full_scale_error_clipped():
     assert full_scale_error_pct(1.0, 0.6) == pytest.approx(20.0, abs=1e-9)
 
 
-# SETTLED AVERAGE
-
-def test_settled_average():
-    assert settled_average(-5.0e-3, -5.0e-3 + 6e-6, 6.0, 2e-6) == pytest.approx(-4.997e-3, abs=1e-12)
-    assert settled_average(1.0e-3, 1.0e-3, -6.0, 1e-6) == pytest.approx(1.0e-3, abs=1e-15)
-
-
-@pytest.mark.parametrize("first, second", [(0.0, 30e-6), (30e-6, 0.0)])
-def test_settled_average_drifting(first, second):
-    # 30 uV at G1's output is 5 uV at the input for a gain of 6
-    with pytest.raises(ValueError, match="not settled"):
-        settled_average(first, second, 6.0, 3e-6)
-    assert settled_average(first, second, 6.0, 6e-6) == pytest.approx(15e-6, abs=1e-15)
-    assert settled_average(first, second, -6.0, 6e-6) == pytest.approx(15e-6, abs=1e-15)
-
-
 # NOISE
 
 def test_integrate_noise_white():
@@ -329,10 +313,6 @@ def test_worst(values, expected):
     lambda: full_scale_error_pct(None, 0.5),
     lambda: full_scale_error_pct(0.9, "0.45"),
     lambda: full_scale_error_pct(1.5, 0.45),
-    lambda: settled_average(1e-3, None, 6.0, 3e-6),
-    lambda: settled_average(1e-3, 1e-3, 0.0, 3e-6),
-    lambda: settled_average(1e-3, 1e-3, 6.0, 0.0),
-    lambda: settled_average(float("nan"), 1e-3, 6.0, 3e-6),
     lambda: worst([]),
     lambda: worst(None),
     lambda: worst([[1.0, -2.0]]),

@@ -1,6 +1,6 @@
 import pytest
 
-from tools.trim_dac import SETTLED_BOUND, corrections, dac_figures, settled_outputs
+from tools.trim_dac import corrections, dac_figures, settled_outputs
 
 
 def outputs(offset, step, slope):
@@ -53,19 +53,26 @@ def halves(outputs, drift=None):
 def test_settled_outputs_known():
     outputs = outputs_of(offset=300e-6, step=88e-6, slope=-5.0)
     values = halves(outputs, {"y0": 20e-6, "y255": -20e-6})
-    settled = settled_outputs(values, list(outputs), -1e-3, 1e-3, "y128low", "y128high")
+    settled, drift = settled_outputs(values, list(outputs), -1e-3, 1e-3, "y128low", "y128high")
     for name, y in outputs.items():
         assert settled[name] == pytest.approx(y, abs=1e-12)
+    assert drift == pytest.approx(4e-6, rel=1e-6)
 
 
 @pytest.mark.parametrize("drift", [30e-6, -30e-6])
-def test_settled_outputs_unsettled_fails(drift):
-    # 30 uV at G1's output with a gain of 5 is 6 uV at the input, past the bound
+def test_settled_outputs_unsettled(drift):
+    # 30 uV at G1's output with a gain of 5 is 6 uV at the input
     outputs = outputs_of(offset=0.0, step=88e-6, slope=5.0)
     values = halves(outputs, {"y127": drift})
-    with pytest.raises(ValueError, match="not settled"):
-        settled_outputs(values, list(outputs), -1e-3, 1e-3, "y128low", "y128high")
-    assert SETTLED_BOUND < 6e-6
+    _, found = settled_outputs(values, list(outputs), -1e-3, 1e-3, "y128low", "y128high")
+    assert found == pytest.approx(6e-6, rel=1e-6)
+
+
+def test_settled_outputs_flat_fails():
+    outputs = outputs_of(offset=0.0, step=88e-6, slope=5.0)
+    outputs["y128high"] = outputs["y128low"]
+    with pytest.raises(ValueError):
+        settled_outputs(halves(outputs), list(outputs), -1e-3, 1e-3, "y128low", "y128high")
 
 
 def test_settled_outputs_missing_half():

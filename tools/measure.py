@@ -177,24 +177,6 @@ def full_scale_error_pct(full_mean, half_mean):
     return 100 * abs(full_mean - 2 * half_mean)
 
 
-def settled_average(first, second, slope, bound):
-    """Average over a window from its two halves, which must agree within bound at the input.
-
-    first and second are the halves' averages of an output whose gain from the input is
-    slope; a larger difference means that the run had not settled.
-    """
-    first, second = _scalar(first, "first"), _scalar(second, "second")
-    slope = _scalar(slope, "slope")
-    bound = _scalar(bound, "bound", positive=True)
-    if slope == 0:
-        raise ValueError("slope: the output does not follow the input")
-    drift = abs(first - second) / abs(slope)
-    if drift > bound:
-        raise ValueError(f"not settled: the window's halves differ by {drift * 1e6:.2f} uV at the input, "
-                         f"bound {bound * 1e6:g} uV")
-    return (first + second) / 2
-
-
 def interpolate_null(x1, y1, x2, y2):
     x1, y1 = _scalar(x1, "x1"), _scalar(y1, "y1")
     x2, y2 = _scalar(x2, "x2"), _scalar(y2, "y2")

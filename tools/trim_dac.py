@@ -1,12 +1,8 @@
-from tools.measure import interpolate_null, settled_average
-
-# The window's halves may differ by this much at the input. A start error that decays
-# over the window leaves about three times the halves' difference in the average.
-SETTLED_BOUND = 5e-6
-
+from tools.measure import interpolate_null
 
 def settled_outputs(values, names, xlow, xhigh, low, high):
-    """G1's averaged output for each name, from the halves NAME_first_v and NAME_second_v.
+    """G1's averaged output for each name, from the halves NAME_first_v and NAME_second_v,
+    and the largest difference of two halves referred to the input.
 
     low and high name the two inputs xlow and xhigh at one code, which give the slope.
     """
@@ -14,8 +10,11 @@ def settled_outputs(values, names, xlow, xhigh, low, high):
         return (values[f"{name}_first_v"] + values[f"{name}_second_v"]) / 2
 
     slope = (whole(high) - whole(low)) / (xhigh - xlow)
-    return {name: settled_average(values[f"{name}_first_v"], values[f"{name}_second_v"], slope, SETTLED_BOUND)
-            for name in names}
+    if slope == 0:
+        raise ValueError("G1 output does not follow the input")
+    outputs = {name: whole(name) for name in names}
+    drift = max(abs(values[f"{name}_first_v"] - values[f"{name}_second_v"]) / abs(slope) for name in names)
+    return outputs, drift
 
 
 def corrections(xlow, xhigh, y128low, y128high, y0, y127, y255):

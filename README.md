@@ -33,7 +33,8 @@ schematic with estimated wire loads. Open items are listed in
 RESULTS_TABLE
 
 The planted faults are caught: `tests/faults/trim_msb_swapped.patch` (the
-trim MSB steered to the wrong side) makes `trim_span` fail, and
+trim MSB steered to the wrong side, in the schematic and the layout alike)
+makes `trim_span` fail, and
 `tests/faults/dac_bits_swapped.patch` (DAC bits 1 and 2 swapped in the layout)
 makes LVS of the core fail. The block benches (`make blocks`, schematic) gave
 at tt: G1 gain 10.25 (8.3 at ff_hot), comparator offset 0.116 mV sigma over 20
