@@ -121,7 +121,9 @@ by 24 to 27 uV at G1's output between the halves, 5.08 uV at the input. A
 drift that is the same at every code and input points at the solver's charge
 error settling with int1's time constant, not at the computed start. The
 settling was lengthened from 96 to 128 clocks, which brings the worst half
-difference at ss_cold to 3.2 uV. Differences of two runs (trim step and span)
+difference at ss_cold to 3.2 uV. Over the 20 seeds at tt the worst was still
+4.73 uV (trim_dac) and 4.60 uV (offset) in the CI run, so the margin to the
+5 uV bound is small. Differences of two runs (trim step and span)
 do not see such a drift, but a null does: trim_dac's zero moved to 68 uV at
 ss_cold. The solver settings were checked against reltol 1e-4 at tt only, so
 they must be checked at ss_cold as well before a trimmed offset rests on a

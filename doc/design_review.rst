@@ -57,11 +57,13 @@ run that covers it. A case that still fails is listed in ``signoff/pending``.
      - ``function_corners`` row at all three corners
    * - The CI budget rested on a guess of the whole-circuit run time.
      - high
-     - One whole-circuit run is timed: 5.2 minutes alone and about 7 while
-       other benches share the cores. DAC bits are single instances, the
-       offset and trim benches start int1 at its settled state and run 128
-       cycles, and the planted fault goes to the ``trim_dac`` bench. The
-       whole CI run took 17 minutes on 8 cores.
+     - One whole-circuit run is timed: 5.2 minutes alone at first. DAC bits
+       are single instances, the planted fault goes to the ``trim_dac``
+       bench, and the benches now use a 20 ns step cap with a raised trtol
+       (2.1 to 2.8 times faster, README). The drawn core is simulated with its
+       parallel unit transistors merged, without which a run of the core was
+       17 times slower. The whole CI run took 35 minutes (2095 s) and 212 CPU-minutes on 8
+       cores, over the 180 CPU-minutes aimed at (``signoff/pending``).
      - CI wall time, printed by ``.ci/run`` and recorded in the README
    * - The rule "a1 near b2/G1" read with b2 = 1 - a2 gives a1 near 0.1, a
        60 mV step at G1's input and a 25% gain error.

@@ -30,7 +30,28 @@ figures below are from the extracted core with the other blocks on the
 schematic with estimated wire loads. Open items are listed in
 `signoff/pending`, which every run prints.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| function_typical | at most 2 %FS | 0.84 %FS | tt, quarter scale | met |
+| function_corners | at most 2 %FS | 0.84 %FS (0.13 ss_cold, 0.47 ff_hot) | tt | met |
+| power | at most 130 uW | 54.0 uW | tt | met |
+| full_scale_ff (project) | at most 2 %FS | 0.0 %FS (means 0.8125 and 0.4063) | ff_hot | met |
+| offset_untrimmed_sigma | at most 2000 uV | 360 uV sigma | tt, 20 seeds, code 128 | met |
+| trim_span | at least 10 mV | 10.10 mV (11.32 tt, 12.63 ss_cold) | ff_hot, 27 C | met |
+| trim_step | 60 to 100 uV | 79.3 to 99.0 uV (88.8 tt) | ss_cold and ff_hot ends, 27 C | met |
+| trim_carry (project) | above 0 uV | 70.5 to 109.0 uV | tt, 20 seeds | met |
+| offset_settled, trim_dac_settled, trim_dac_settled_seeds (project) | at most 5 uV | 4.73 uV (trim_dac seeds), 4.60 uV (offset seeds), 3.28 uV (ss_cold) | tt seeds, every corner | met |
+| noise | at most 8 uVrms | 5.71 uVrms (5.27 tt, 4.84 ff_hot) | ss_cold, 85 C, .noise estimate | met |
+| offset_trimmed, offset_drift | 150 uV, 1 mV | not measured | | pending: trim search and trim bench not built |
+| sndr, g1_input_swing | 72 dB, 80 mVpp | not measured | | pending: model bench not built; `make sizing` gives 85.3 to 89.1 dB and at most 73.6 mVpp on the ideal loop |
+| model_agreement | 2 %FS | not measured | | pending: model bench not built |
+| trim_bench, trim_reset, trim_routed, trim_setup, trim_hold | | not measured | | pending: trim search RTL not built |
+| core (signoff/core.toml) | DRC, LVS, G1 gain at least 8 | DRC clean, LVS match, G1 8.21 (10.23 tt, 11.80 ss_cold) | extracted core | SIGNOFF PASS |
+
+Also pending, with their figures in `signoff/pending`: the comparator's offset
+against the trimmed-offset budget (0.116 mV sigma at int2 against 0.075 mV),
+and two crossed-corner cases, the trim window and the comparator's dither step
+at ss, 85 C and high R.
 
 The planted faults are caught: `tests/faults/trim_msb_swapped.patch` (the
 trim MSB steered to the wrong side, in the schematic and the layout alike)
@@ -67,7 +88,11 @@ and 2.1 times faster than before rather than 2.9 and 2.6 times.
 On the rescaled loop with the extracted core, one whole-circuit run at tt took
 457 s (0.84 %FS, 54.0 uW) and the full_scale bench's two runs at ff_hot took
 800 s, both with other runs sharing the machine.
-CI_TIMES
+The clean-clone CI run (`bash .ci/run`, 8 cores) took 2095 s of wall time and
+212 CPU-minutes, with both planted faults' reruns. That is
+over the 30 minutes and the 180 CPU-minutes aimed at. Most of it is trim_dac
+over 20 seeds for `trim_carry` and the offset bench over 20 seeds, and every
+ngspice process runs about three times slower while eight share the machine.
 
 ## Getting started
 
