@@ -36,13 +36,8 @@ cpre int2p int2n 10p
 rsc1 int1p int1n 300k noisy=0
 rsc2 int2p int2n 6.6meg noisy=0
 
-* CF1 AND CF2 REPLICAS for the corner's Ts/Cf
-vcf1 cf1s 0 dc 0 ac 0
-xcf1a cf1s 0 sky130_fd_pr__cap_mim_m3_1 w=14.11 l=14.11
-xcf1b 0 cf1s sky130_fd_pr__cap_mim_m3_1 w=14.11 l=14.11
-vcf2 cf2s 0 dc 0 ac 0
-xcf2a cf2s 0 sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
-xcf2b 0 cf2s sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
+* REPLICAS for the corner's Ts/Cf
+.include bench/replicas.spice
 
 .csparam tsc={ts}
 
@@ -50,6 +45,8 @@ xcf2b 0 cf2s sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
 alter vcf1 acmag = 1
 alter vcf2 acmag = 1
 alter vd acmag = 0
+alter vc1 acmag = 0
+alter vc2 acmag = 0
 ac lin 1 1meg 1meg
 let cf1 = imag(-i(vcf1))/(2*pi*1e6)
 let cf2 = imag(-i(vcf2))/(2*pi*1e6)

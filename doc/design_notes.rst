@@ -179,6 +179,15 @@ longer matched the patched schematic, so the fault check read an error and not
 a failed ``trim_span``. The slip is now planted in the schematic and the
 layout script alike, and the fault rebuilds the layout before it runs.
 
+Noise bench kept the old Cf1 and Cf2
+------------------------------------
+
+The noise bench carried its own replicas of Cf1 and Cf2 for the switched
+capacitors' equivalent resistors, and the rescale did not reach them, so the
+noise row was read with Ts/Cf1 of the 0.81 pF Cf1 (5.71 uVrms worst). The bench
+now includes ``bench/replicas.spice``, which ``tests/test_replicas.py`` holds
+to the blocks, and reads 6.28 uVrms at ss_cold and 85 C.
+
 Crossed corners
 ---------------
 

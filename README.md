@@ -23,7 +23,7 @@ its idle patterns.
 
 ## Results
 
-Figures come from one `signoff run` of `signoff/dsm.toml` and `signoff/core.toml`
+Figures come, except for noise, from one `signoff run` of `signoff/dsm.toml` and `signoff/core.toml`
 in a clean clone (the CI run), worst corner shown. The core (R1, G1 and its
 trim DAC) is drawn and every bench simulates its extracted netlist, so the
 figures below are from the extracted core with the other blocks on the
@@ -41,7 +41,7 @@ schematic with estimated wire loads. Open items are listed in
 | trim_step | 60 to 100 uV | 79.3 to 99.0 uV (88.8 tt) | ss_cold and ff_hot ends, 27 C | met |
 | trim_carry (project) | above 0 uV | 70.5 to 109.0 uV | tt, 20 seeds | met |
 | offset_settled, trim_dac_settled, trim_dac_settled_seeds (project) | at most 5 uV | 4.73 uV (trim_dac seeds), 4.60 uV (offset seeds), 3.28 uV (ss_cold) | tt seeds, every corner | met |
-| noise | at most 8 uVrms | 5.71 uVrms (5.27 tt, 4.84 ff_hot) | ss_cold, 85 C, .noise estimate | met |
+| noise | at most 8 uVrms | 6.28 uVrms (5.71 tt, 5.17 ff_hot) | ss_cold, 85 C, .noise estimate | met |
 | offset_trimmed, offset_drift | 150 uV, 1 mV | not measured | | pending: trim search and trim bench not built |
 | sndr, g1_input_swing | 72 dB, 80 mVpp | not measured | | pending: model bench not built; `make sizing` gives 85.3 to 89.1 dB and at most 73.6 mVpp on the ideal loop |
 | model_agreement | 2 %FS | not measured | | pending: model bench not built |
@@ -52,6 +52,11 @@ Also pending, with their figures in `signoff/pending`: the comparator's offset
 against the trimmed-offset budget (0.116 mV sigma at int2 against 0.075 mV),
 and two crossed-corner cases, the trim window and the comparator's dither step
 at ss, 85 C and high R.
+
+The noise figure is from `signoff sim signoff/dsm.toml noise` at the three
+corners after the CI run, once the noise bench took Cf1 and Cf2 from the
+shared replicas. Before that it still held the first build's Cf1 and Cf2 and
+read 5.71 uVrms in CI.
 
 The planted faults are caught: `tests/faults/trim_msb_swapped.patch` (the
 trim MSB steered to the wrong side, in the schematic and the layout alike)
