@@ -17,7 +17,7 @@ NEAR_NULL = [-120e-6, -60e-6, 60e-6, 120e-6]
 
 
 def parameter_sets():
-    sets = json.loads(CASES.read_text())
+    sets = json.loads(CASES.read_text())["sets"]
     if not sets:
         raise ValueError(f"{CASES}: no parameter sets")
     return {entry["name"]: params_from_values(entry["params"]) for entry in sets}

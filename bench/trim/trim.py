@@ -4,6 +4,7 @@ import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -160,8 +161,10 @@ def main():
     found = read_values(folder / "dac.values", ["g1", "k1", *[f"trim_weight_{bit}" for bit in range(BITS)], "test_shift"])
     values = block_params.values()
     values.update({name: value for name, value in found.items() if name != "k1"})
-    values["g1_offset"] = mid_offset / (1 + found["k1"])
+    values["g1_offset"] = 0.0
     params = params_from_values(values)
+    params = replace(params, g1_offset=mid_offset / (1 + params.k1))
+    (folder / "params.json").write_text(json.dumps(params.values(), indent=1))
     for name, value in params.values().items():
         emit(f"model_{name}", value)
     emit("untrimmed_uv", mid_offset, 1e6)
