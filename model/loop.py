@@ -43,20 +43,8 @@ def dither_threshold(count, amplitude=DITHER_AMPLITUDE, seed=LFSR_SEED):
 
 # LOOP
 
-@dataclass(frozen=True)
-class Loop:
-    r1: float = 100e3  # ohm a side
-    c1: float = 122.7e-12  # differential, CM caps included
-    cf1: float = 1.208e-12
-    r2: float = 346e3  # ohm a side, G1 load included
-    c2: float = 72e-12  # preamp gates included
-    cf2: float = 70.6e-15
-    g1: float = 10.25  # g1_gain block bench, tt
-    ts: float = 1 / 4.096e6
-    dvref: float = 0.9
-    g3: float = 0.0  # V/V^3, G1 cubic term
-    g1_offset: float = 0.0  # G1 input offset
-    comparator_offset: float = 0.0  # added to V2
+class Coefficients:
+    """Loop coefficients from r1, c1, cf1, r2, c2, cf2, g1, ts and dvref."""
 
     @property
     def a1(self):
@@ -84,6 +72,22 @@ class Loop:
 
     def ideal_mean(self, vin):
         return vin / (self.k1 * self.dvref) * (1 - self.eps)
+
+
+@dataclass(frozen=True)
+class Loop(Coefficients):
+    r1: float = 100e3  # ohm a side
+    c1: float = 122.7e-12  # differential, CM caps included
+    cf1: float = 1.208e-12
+    r2: float = 346e3  # ohm a side, G1 load included
+    c2: float = 72e-12  # preamp gates included
+    cf2: float = 70.6e-15
+    g1: float = 10.25  # g1_gain block bench, tt
+    ts: float = 1 / 4.096e6
+    dvref: float = 0.9
+    g3: float = 0.0  # V/V^3, G1 cubic term
+    g1_offset: float = 0.0  # G1 input offset
+    comparator_offset: float = 0.0  # added to V2
 
     def gain_stage(self, v1):
         v = v1 + self.g1_offset

@@ -1,0 +1,56 @@
+Input-referred noise at the model's corner, switched capacitors as their noiseless equivalents
+.include "$SIGNOFF_HEADER"
+.include "$SIGNOFF_NETLIST"
+.param fs=4.096meg ts={1/fs} vcm=0.9
+* cf1, cf2 and comparator_cin come from the loop filter deck.
+
+* SUPPLY, REFERENCES AND BIAS
+vsupply vdd 0 {vdd}
+vrefp refp 0 {vcm+dvref/2}
+vrefn refn 0 {vcm-dvref/2}
+ibias vdd ibias 1u
+
+* INPUT
+vcmn inns 0 {vcm}
+vd inps inns dc 0 ac 1
+rinp inps vinp 10
+rinn inns vinn 10
+
+* Switches held open in normal mode: no phase runs during .noise
+vp1 p1 0 0
+vp2 p2 0 0
+vp1b p1b 0 {vdd}
+vp2b p2b 0 {vdd}
+vdec d 0 {vdd}
+vdecb db 0 0
+
+* TRIM CODE 128, NORMAL MODE
+v7 t7 0 {vdd}
+v6 t6 0 0
+v5 t5 0 0
+v4 t4 0 0
+v3 t3 0 0
+v2 t2 0 0
+v1 t1 0 0
+v0 t0 0 0
+vt test 0 0
+
+* BLOCKS
+xbias ibias ig1 ipre vdd 0 bias
+rpre ipre 0 500k
+xrefsw p1 p1b p2 p2b d db test refp refn vinp vinn r1p r1n int1p int1n cf1a cf1b int2p int2n cf2a cf2b vdd 0 refsw
+xint1 int1p int1n cf1a cf1b 0 int1
+xcore r1p r1n int1p int1n g1p g1n ig1 t7 t6 t5 t4 t3 t2 t1 t0 test vdd 0 core
+xint2 g1p g1n int2p int2n cf2a cf2b 0 int2
+cpre int2p int2n {comparator_cin}
+
+* SWITCHED CAPACITOR EQUIVALENTS, noiseless
+rsc1 int1p int1n {ts/cf1} noisy=0
+rsc2 int2p int2n {ts/cf2} noisy=0
+
+.control
+noise v(int2p,int2n) vd dec 20 1 5k
+setplot noise1
+wrdata input_noise.txt inoise_spectrum
+.endc
+.end

@@ -1,0 +1,238 @@
+import json
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.blocks import BlockError, g1_fit, measure_values, noise_fit, parameters, read_log
+from model.params import Params, params_from_values
+
+CASES = Path(__file__).parent / "cases"
+VALUES = json.loads((CASES / "model_params.json").read_text())
+FILTER_NAMES = ("r2x", "c1", "cf1", "c2", "cf2", "comparator_cin")
+
+
+# NAMES
+
+def test_values_fill_every_field():
+    params = params_from_values(VALUES)
+    assert params.r1 == 99959
+    assert params.dither == -0.00050293
+    assert params.trim_weights[0] == 4.432e-05
+    assert params.trim_weights[7] == 0.0056728
+    assert params.r2 == params.rl + params.r2x
+    assert params.ts == 1 / 4.096e6 and params.dvref == 0.9
+
+
+def test_values_round_trip():
+    params = params_from_values(VALUES)
+    assert params_from_values(params.values()) == params
+
+
+def test_strings_are_read():
+    values = {name: str(value) for name, value in VALUES.items()}
+    assert params_from_values(values) == params_from_values(VALUES)
+
+
+@pytest.mark.parametrize("name", ["r1", "cf2", "thermal", "trim_weight_3", "comparator_offset"])
+def test_missing_value_fails(name):
+    values = dict(VALUES)
+    del values[name]
+    with pytest.raises(ValueError, match=name):
+        params_from_values(values)
+
+
+@pytest.mark.parametrize("garbled", ["", "1.2.3", "nan", "inf", None, [1.0], True, float("nan")])
+def test_garbled_value_fails(garbled):
+    with pytest.raises(ValueError, match="g1"):
+        params_from_values(dict(VALUES, g1=garbled))
+
+
+@pytest.mark.parametrize("name, value", [("r1", -1e5), ("c2", 0.0), ("g1", -10.0), ("flicker", -1e-13)])
+def test_impossible_value_fails(name, value):
+    with pytest.raises(ValueError, match=name):
+        params_from_values(dict(VALUES, **{name: value}))
+
+
+# TRIM CORRECTION
+
+def test_trim_correction_against_mid_code():
+    params = replace(params_from_values(VALUES), trim_weights=(1, 2, 4, 8, 16, 32, 64, 128.5))
+    assert params.trim_correction(128) == 0
+    assert params.trim_correction(0) == -128.5
+    assert params.trim_correction(129) == 1
+    assert params.trim_correction(132) == 4
+    assert params.trim_correction(127) == 127 - 128.5
+    assert params.trim_correction(255) == 127
+    assert params.trim_correction(np.int64(129)) == 1
+
+
+@pytest.mark.parametrize("code", [-1, 256, 1.5, True, "128"])
+def test_bad_trim_code_fails(code):
+    with pytest.raises(ValueError):
+        params_from_values(VALUES).trim_correction(code)
+
+
+# DECK LOGS
+
+def test_log_values():
+    values = read_log(CASES / "model_filter.log", FILTER_NAMES)
+    assert values["r2x"] == 232912
+    assert values["c2"] == pytest.approx(6.44589e-11)
+
+
+def test_log_with_error_fails():
+    with pytest.raises(BlockError, match="RHS"):
+        read_log(CASES / "model_filter_error.log", FILTER_NAMES)
+
+
+def test_log_missing_value_fails(tmp_path):
+    text = (CASES / "model_filter.log").read_text().replace("cf2 = 6.24896E-14\n", "")
+    (tmp_path / "run.log").write_text(text)
+    with pytest.raises(BlockError, match="cf2"):
+        read_log(tmp_path / "run.log", FILTER_NAMES)
+
+
+@pytest.mark.parametrize("garbled", ["nan", "1.0e", "-"])
+def test_log_garbled_value_fails(tmp_path, garbled):
+    text = (CASES / "model_filter.log").read_text().replace("c1 = 1.11237E-10", f"c1 = {garbled}")
+    (tmp_path / "run.log").write_text(text)
+    with pytest.raises(BlockError, match="c1"):
+        read_log(tmp_path / "run.log", FILTER_NAMES)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(OSError):
+        read_log(tmp_path / "run.log", FILTER_NAMES)
+
+
+# G1 FIT
+
+def test_g1_fit_from_deck_file():
+    # written from out = 10.2*v - 360*v**3 with v = x + 40 uV
+    from tools.measure import read_wrdata
+    half, (transfer,) = read_wrdata(CASES / "model_g1_transfer.txt", 1)
+    g1, g3, offset, residual = g1_fit(2 * half, transfer)
+    assert g1 == pytest.approx(10.2, rel=1e-6)
+    assert g3 == pytest.approx(-360, rel=1e-5)
+    assert offset == pytest.approx(40e-6, rel=1e-4)
+    assert residual < 1e-7
+
+
+@pytest.mark.parametrize("offset", [-0.8e-3, 0.3e-3])
+def test_g1_fit_offset_sign(offset):
+    x = np.linspace(-60e-3, 60e-3, 61)
+    v = x + offset
+    fit = g1_fit(x, 8.3 * v - 250 * v**3)
+    assert fit[0] == pytest.approx(8.3, rel=1e-6)
+    assert fit[2] == pytest.approx(offset, rel=1e-6)
+
+
+def test_g1_fit_rejects_inverted_gain():
+    x = np.linspace(-60e-3, 60e-3, 61)
+    with pytest.raises(BlockError):
+        g1_fit(x, -10 * x)
+
+
+# NOISE FIT
+
+def test_noise_fit_from_deck_file():
+    from tools.measure import read_wrdata
+    frequency, (density,) = read_wrdata(CASES / "model_input_noise.txt", 1)
+    thermal, flicker, error = noise_fit(frequency, density)
+    assert thermal == pytest.approx(5e-15, rel=1e-6)
+    assert flicker == pytest.approx(7e-13, rel=1e-6)
+    assert abs(error) < 1e-3
+
+
+def test_noise_fit_reports_a_shape_it_cannot_follow():
+    frequency = 10 ** (np.arange(0, 75) / 20)
+    error = noise_fit(frequency, np.sqrt(5e-15 + 5e-12 / frequency**2))[2]
+    assert error == pytest.approx(-0.069, abs=0.005)
+
+
+def test_noise_fit_rejects_a_rising_spectrum():
+    frequency = 10 ** (np.arange(0, 75) / 20)
+    with pytest.raises(BlockError, match="flicker"):
+        noise_fit(frequency, np.sqrt(5e-15 * (1 + (frequency / 2000)**2)))
+
+
+def test_noise_fit_needs_the_band():
+    frequency = np.linspace(100, 5000, 50)
+    with pytest.raises(ValueError):
+        noise_fit(frequency, np.full(50, 70e-9))
+
+
+# PARAMETERS FROM RUNS
+
+def runs(rise=0.5e-3, fall=-0.5e-3, offset=-20e-6, edge=0):
+    comparator = lambda threshold: {"threshold": threshold, "resolution": 1e-5, "at_window_edge": edge}
+    g1 = {name: VALUES[name] for name in ("r1", "rl", "test_shift")}
+    g1.update({f"trim_weight_{bit}": VALUES[f"trim_weight_{bit}"] for bit in range(8)})
+    g1["g1_small"] = 10.25
+    filter_values = {name: VALUES.get(name, 1e-11) for name in FILTER_NAMES}
+    return {"g1": g1, "filter": filter_values, "offset": comparator(offset),
+            "rise": comparator(rise), "fall": comparator(fall)}
+
+
+def from_runs(raw):
+    return parameters(raw, CASES / "model_g1_transfer.txt", CASES / "model_input_noise.txt", 27.0, 0.9)
+
+
+def test_comparator_signs():
+    # the threshold at int2 rises by A's opposite when p[n] rises, so a higher rise threshold is a negative A
+    values = from_runs(runs(rise=0.62e-3, fall=-0.38e-3, offset=0.12e-3))
+    assert values["comparator_offset"] == pytest.approx(-0.12e-3)
+    assert values["dither"] == pytest.approx(-0.5e-3)
+    values = from_runs(runs(rise=-0.3e-3, fall=0.5e-3, offset=0.1e-3))
+    assert values["dither"] == pytest.approx(0.4e-3)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.8e-3, -0.2e-3), (0.2e-3, -0.8e-3)])
+def test_lopsided_dither_fails(rise, fall):
+    with pytest.raises(BlockError, match="off centre"):
+        from_runs(runs(rise=rise, fall=fall, offset=0.0))
+
+
+def test_parameters_make_params():
+    params = params_from_values(from_runs(runs()))
+    assert params.g1 == pytest.approx(10.2, rel=1e-6)
+    assert params.g1_offset == pytest.approx(40e-6, rel=1e-4)
+    assert params.thermal == pytest.approx(5e-15, rel=1e-6)
+    assert params.cf1 == VALUES["cf1"]
+
+
+def test_search_at_window_edge_fails():
+    with pytest.raises(BlockError, match="edge"):
+        from_runs(runs(edge=1))
+
+
+def test_poor_noise_fit_fails(tmp_path):
+    frequency = 10 ** (np.arange(0, 75) / 20)
+    density = np.sqrt(5e-15 + 5e-12 / frequency**2)
+    (tmp_path / "input_noise.txt").write_text("".join(f"{f:.8e} {d:.8e}\n" for f, d in zip(frequency, density)))
+    with pytest.raises(BlockError, match="noise"):
+        parameters(runs(), CASES / "model_g1_transfer.txt", tmp_path / "input_noise.txt", 27.0, 0.9)
+
+
+def test_missing_data_file_fails(tmp_path):
+    with pytest.raises(ValueError):
+        parameters(runs(), tmp_path / "g1_transfer.txt", CASES / "model_input_noise.txt", 27.0, 0.9)
+
+
+def test_measure_needs_signoff(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_DVREF"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(BlockError, match="SIGNOFF_HEADER"):
+        measure_values(tmp_path)
+
+
+def test_measure_needs_the_netlist(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_DVREF", "0.9")
+    with pytest.raises(BlockError, match="cells.spice"):
+        measure_values(tmp_path / "run")
