@@ -4,7 +4,7 @@ CROSSED := ss_cold_lowrc ss_hot_highrc ff_hot_lowrc_lowvdd ff_cold_highrc
 PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all modulator test pytest layout signoff blocks crossed sizing png clean
+.PHONY: all modulator test pytest layout signoff blocks crossed sizing png plots clean
 
 all: test
 
@@ -34,6 +34,10 @@ build/extracted/core_merged.spice: build/layout/core.gds ip/core.spice tools/mer
 
 png: build/layout/core.gds
 	$(PYTHON_EXE) layout/png.py
+
+# DATASHEET CURVES
+plots: layout
+	$(PYTHON) tools/plots.py
 
 # DESIGN RUNS
 sizing:

@@ -1,3 +1,4 @@
+import json
 import os
 import sys
 from pathlib import Path
@@ -26,6 +27,7 @@ def main():
         sys.exit("model_sndr: $SIGNOFF_DIR is not set; run under signoff")
     values = measure_values(Path(run) / "blocks")
     params = params_from_values(values)
+    (Path(run) / "params.json").write_text(json.dumps(params.values(), indent=1) + "\n")
 
     clocks = SETTLE + RECORD
     time = np.arange(clocks) * params.ts
