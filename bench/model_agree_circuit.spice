@@ -1,0 +1,22 @@
+* Whole circuit at a DC input, for the model_agree bench
+
+* The deck that includes this file turns the random source vrnd of modulator_circuit.spice
+* into a PWL of the LFSR bits by alter, ahead of this control section. The dither then
+* still passes through the bench's real-edge driver.
+.param vdiff={xin*fullscale}
+.include bench/modulator_circuit.spice
+.csparam vdiffc={vdiff}
+
+.control
+save v(bs) v(dith) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n)
+let tstop = ncycc*tsc
+tran 0.2n $&tstop 0 20n
+wrdata bs.txt v(bs) v(xdut.int1p)-v(xdut.int1n) v(xdut.int2p)-v(xdut.int2n) v(dith)
+let vin_v = vdiffc
+let ts_s = tsc
+let dvref_v = dvrefc
+let nskip = nskipc
+let ncyc = ncycc
+let supply_v = vddc
+print vin_v ts_s dvref_v nskip ncyc supply_v > values.txt
+.endc

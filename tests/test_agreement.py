@@ -1,0 +1,202 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.loop import lfsr_bits
+from tools.agreement import agreement_pct, control_vector, dither_pwl
+
+TS = 1 / 4.096e6
+DELAY = TS / 2 + 25e-9
+
+BENCH = Path(__file__).resolve().parents[1] / "bench" / "model_agree.py"
+spec = importlib.util.spec_from_file_location("model_agree", BENCH)
+model_agree = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(model_agree)
+
+
+def crossings(times, values, threshold=0.0):
+    above = values > threshold
+    found = []
+    for index in np.flatnonzero(above[1:] != above[:-1]):
+        t0, t1 = times[index], times[index + 1]
+        v0, v1 = values[index], values[index + 1]
+        found.append(t0 + (threshold - v0) * (t1 - t0) / (v1 - v0))
+    return np.array(found)
+
+
+# DITHER PWL
+
+def test_dither_pwl_bit_order():
+    bits = lfsr_bits(48)
+    times, values = dither_pwl(bits, TS, DELAY, high=-1.0, low=1.0)
+
+    # bit n is held at the strobe n*TS, the falling clk edge
+    levels = np.interp(np.arange(48) * TS, times, values)
+    assert np.array_equal(levels < 0, bits == 1)
+    assert list((levels[:16] < 0).astype(int)) == [1, 0, 0, 0, 0, 1, 1, 1, 0, 0, 1, 1, 0, 1, 0, 1]
+
+
+def test_dither_pwl_edges():
+    bits = np.array([1, 1, 0, 1, 0, 0, 0, 1])
+    times, values = dither_pwl(bits, TS, DELAY, high=1.8, low=0.0)
+    assert times[0] == 0 and values[0] == 1.8
+    assert np.all(np.diff(times) > 0)
+
+    expected = np.array([1, 2, 3, 6]) * TS + DELAY  # bit n from (n - 1) TS + delay
+    assert np.allclose(crossings(times, values, 0.9), expected, rtol=0, atol=1e-15)
+    rising = np.interp(expected + 1e-9, times, values)
+    assert list(rising) == [0.0, 1.8, 0.0, 1.8]
+
+
+def test_dither_pwl_constant_bits():
+    times, values = dither_pwl(np.zeros(10), TS, DELAY, high=1.0, low=-1.0)
+    assert list(times) == [0.0] and list(values) == [-1.0]
+
+
+@pytest.mark.parametrize("bits, ts, delay", [
+    ([0, 1, 2], TS, DELAY),
+    ([0, 1, math.nan], TS, DELAY),
+    ([], TS, DELAY),
+    ([0, 1], -TS, DELAY),
+    ([0, 1], TS, TS),
+    ([0, 1], TS, 0.0),
+])
+def test_dither_pwl_bad_input(bits, ts, delay):
+    with pytest.raises(ValueError):
+        dither_pwl(bits, ts, delay, high=-1.0, low=1.0)
+
+
+def test_control_vector_round_trip():
+    values = [0.0, -1.0, 1.4657031e-07, 1.0]
+    lines = control_vector("dither_pwl", values)
+    assert lines[0] == "let dither_pwl = vector(4)"
+    read = {}
+    for line in lines[1:]:
+        left, right = line.removeprefix("let dither_pwl[").split("] = ")
+        read[int(left)] = float(right)
+    assert sorted(read) == [0, 1, 2, 3]
+    assert np.allclose([read[index] for index in range(4)], values, rtol=1e-9, atol=0)
+
+
+def test_control_vector_garbled():
+    with pytest.raises(ValueError):
+        control_vector("dither_pwl", [0.0, math.inf])
+
+
+# AGREEMENT FIGURE
+
+def test_agreement_known_answer():
+    worst, point = agreement_pct({"p025": 0.25, "m075": -0.70}, {"p025": 0.24, "m075": -0.72})
+    assert worst == pytest.approx(2.0)
+    assert point == "m075"
+
+
+@pytest.mark.parametrize("model, circuit, expected", [
+    ({"a": 0.5, "b": 0.1}, {"a": 0.49, "b": 0.13}, ("b", 3.0)),
+    ({"a": 0.5, "b": 0.1}, {"a": 0.47, "b": 0.11}, ("a", 3.0)),
+    ({"b": 0.1, "a": 0.5}, {"a": 0.47, "b": 0.11}, ("a", 3.0)),
+    ({"a": -0.5, "b": 0.1}, {"a": -0.47, "b": 0.11}, ("a", 3.0)),
+])
+def test_agreement_picks_worst(model, circuit, expected):
+    worst, point = agreement_pct(model, circuit)
+    assert (point, worst) == (expected[0], pytest.approx(expected[1]))
+
+
+@pytest.mark.parametrize("model, circuit", [
+    ({"a": 0.5, "b": 0.1}, {"a": 0.49}),
+    ({"a": 0.5}, {"a": 0.49, "b": 0.1}),
+    ({}, {}),
+    ({"a": 0.5}, {"a": math.nan}),
+    ({"a": 1.5}, {"a": 0.5}),
+    ({"a": "0.5"}, {"a": 0.5}),
+])
+def test_agreement_bad_input(model, circuit):
+    with pytest.raises(ValueError):
+        agreement_pct(model, circuit)
+
+
+# TRANSISTOR RECORD
+
+def write_record(folder, bits, ncyc=576, vin=0.15, v2_start=2e-3):
+    """A bs record that takes bit n 5 ns after the rising clk edge at (n + 1/2) TS."""
+    times, levels = [0.0], [0.0]
+    for n, bit in enumerate(bits):
+        edge = (n + 0.5) * TS + 5e-9
+        times += [edge, edge + 1e-10]
+        levels += [levels[-1], bit * 1.8]
+    times.append(len(bits) * TS)
+    levels.append(levels[-1])
+    v2 = np.full(len(times), 1e-3)
+    v2[0] = v2_start
+    rows = [f"{t:.12e} {b:.6e} {t:.12e} 0 {t:.12e} {v:.6e} {t:.12e} 0" for t, b, v in zip(times, levels, v2)]
+    (folder / "bs.txt").write_text("\n".join(rows) + "\n")
+    (folder / "values.txt").write_text(
+        f"vin_v = {vin}\nts_s = {TS!r}\nnskip = 64\nncyc = {ncyc}\nsupply_v = 1.8\n")
+
+
+def test_read_circuit_known_mean(tmp_path):
+    bits = np.zeros(576, dtype=int)
+    bits[:64] = 1  # settling clocks, left out
+    bits[64:64 + 384] = 1  # three quarters of the window high
+    write_record(tmp_path, bits)
+    vin, mean, v2 = model_agree.read_circuit(tmp_path)
+    assert vin == 0.15
+    assert mean == pytest.approx(0.5)
+    assert v2 == pytest.approx(2e-3)
+
+
+def test_read_circuit_window_differs(tmp_path):
+    write_record(tmp_path, np.ones(600, dtype=int), ncyc=600)
+    with pytest.raises(ValueError, match="window"):
+        model_agree.read_circuit(tmp_path)
+
+
+def test_read_circuit_short_record(tmp_path):
+    write_record(tmp_path, np.ones(500, dtype=int))
+    with pytest.raises(ValueError):
+        model_agree.read_circuit(tmp_path)
+
+
+def test_read_circuit_missing_file(tmp_path):
+    write_record(tmp_path, np.ones(576, dtype=int))
+    (tmp_path / "bs.txt").unlink()
+    with pytest.raises(ValueError):
+        model_agree.read_circuit(tmp_path)
+
+
+def test_read_circuit_garbled(tmp_path):
+    write_record(tmp_path, np.ones(576, dtype=int))
+    text = (tmp_path / "bs.txt").read_text().splitlines()
+    text[100] = "Error: no such vector"
+    (tmp_path / "bs.txt").write_text("\n".join(text) + "\n")
+    with pytest.raises(ValueError):
+        model_agree.read_circuit(tmp_path)
+
+
+# NGSPICE LOG
+
+def test_check_log_clean(tmp_path):
+    log = tmp_path / "ngspice.log"
+    log.write_text("Note: Starting dynamic gmin stepping\nNo. of Data Rows : 70241\n")
+    model_agree.check_log(log)
+
+
+@pytest.mark.parametrize("line", [
+    "alter: too many args.",
+    "Error: no such vector dither_pwl",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-05",
+    "Warning from checkvalid: vector v(bs) is not available or has zero length.",
+])
+def test_check_log_complaint(tmp_path, line):
+    log = tmp_path / "ngspice.log"
+    log.write_text(f"Circuit: dsm model agreement\n{line}\nNo. of Data Rows : 70241\n")
+    with pytest.raises(RuntimeError):
+        model_agree.check_log(log)
+
+
+def test_check_log_missing(tmp_path):
+    with pytest.raises(OSError):
+        model_agree.check_log(tmp_path / "ngspice.log")
