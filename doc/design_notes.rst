@@ -354,3 +354,50 @@ Each share is measured at tt, on the worst of ten seeds.
 The sum stays under 140 uV only with the residual that one offset in ten
 exceeds. With the worst residual of the 600 offsets it comes to 168.5 uV.
 The ``offset_trimmed`` row, measured once the trim bench exists, decides.
+
+Trim bench on one mismatch draw
+-------------------------------
+
+The trim bench needs the seed's null and DAC weights for the model's search,
+and then the same seed's circuit at the code that the search returns, at
+27 C and 1.8 V and again at the row's supply and temperature. ngspice draws
+the mismatch of every instance in the order of the netlist, so each of the
+bench's decks holds the same circuit in the same order and differs only in
+its control lines and in the header's ``.temp`` and ``vdd``. We checked that
+the draw does not depend on the temperature: G1's differential output at code
+128, seed 1, read 227.21457645 uV in a deck parsed at 27 C and in one parsed at
+85 C and analysed at 27 C. The comparator, R, C and noise come from the block decks
+with the same seed, which draw their own sample. That is right for the
+comparator, because the specification's offset does not include it and only
+the model's search sees it.
+
+Scripted count-window cases off by one clock
+--------------------------------------------
+
+The first cocotb run of the count-window cases failed two of four against an
+RTL that was right. The scripted bitstream treated its bits as the shown
+``bs``, but the bench shows each decision one clock after it is made, so the
+forced bit landed one clock late. The scripted source now returns decision n
+as the bit to be shown in clock n+1, and ``tests/test_trim_harness.py``
+counts the ones that each forced bit leaves in the window.
+
+Model gain at three-quarter scale
+---------------------------------
+
+``model_agree`` at ff_hot read 1.56 %FS against 2 %FS, four counts of five.
+At +-3/4 scale the model's mean is larger than the transistors' at every
+corner, as if its k1 were 1.5 to 2.5% low. The model takes Cf1 and Cf2 from an
+ac run of the integrator blocks alone, without the charge that the reference
+switches put on the plates. The whole-circuit record also shows that the
+comparator's decision matches the sign of int2 at the strobe in only about
+85% of clocks, because of the preamp's lag and the kick of the share, while
+the model decides on int2 itself.
+
+Trimmed runs at 85 C not settled to 5 uV
+----------------------------------------
+
+The trim bench prints the largest half-window difference of its three offset
+runs as ``settle_uv``. On seed 2 (-730 uV untrimmed) the run at 85 C and
+1.89 V read 8.3 uV, against 2.5 to 5.0 uV at every other point of seeds 1 to
+3. No row holds this figure. It is small against the 234 uV drift of that
+seed and the 1 mV limit.
