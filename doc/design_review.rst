@@ -28,7 +28,8 @@ run that covers it. A case that still fails is listed in ``signoff/pending``.
        the flat stretch from 100 uV to 40 uV and costs the ideal loop 11 dB of
        SQNR (94.4 to 82.9 dB at -6 dBFS), short of the 85 dB sizing target.
      - ``make sizing`` (model, dead-zone sweep); the ``comparator_dither``
-       block bench; the ``offset_trimmed`` row (pending, trim search not built)
+       block bench; the ``trim_bench`` cases whose null lies 60 and 120 uV
+       from a code; the ``offset_trimmed`` row (``trim`` bench, 10 seeds)
    * - Trim span under 10 mV at the fast corner when code 128 is the exact
        zero, because 1+k1 falls to about 1.51 there.
      - high
@@ -46,15 +47,18 @@ run that covers it. A case that still fails is listed in ``signoff/pending``.
        instance whose ``m`` and ``mult`` are its weight, with its steering
        switches scaled the same way so that every unit sees one drain voltage;
        comparator offset at most 0.15 mV sigma at int2.
-     - ``comparator_offset`` block bench over 20 seeds; carry step printed by
-       ``trim_dac``; ``offset_trimmed`` row (pending)
+     - ``comparator_offset`` block bench over 20 seeds; ``trim_carry`` row
+       (``trim_dac``, 20 seeds); ``offset_trimmed`` row (``trim`` bench, whose
+       model takes each seed's null from the offset method and each bit's
+       weight from the seed's DAC)
    * - ``function_corners`` had no margin at ff_hot (gain error of G1, charge
        on Cf1's plates and the 512-cycle window together reached 2% FS).
      - medium
      - a1 = 0.010, k2 = 0.10 and RL raised to 84 kohm, so G1 is 10.25 at tt
        and 8.3 at ff_hot, r = 1.47 and eps = 2.4%. The Cf1 plate load was
        re-estimated from the drawn size (see the design notes).
-     - ``function_corners`` row at all three corners
+     - ``function_corners`` row at all three corners; ``model_agreement``
+       row (``model_agree``, model against transistors to 3/4 scale)
    * - The CI budget rested on a guess of the whole-circuit run time.
      - high
      - One whole-circuit run is timed: 5.2 minutes alone at first. DAC bits
@@ -72,7 +76,7 @@ run that covers it. A case that still fails is listed in ``signoff/pending``.
        loop of Nowacki, Paulino and Goes, "A 1V 77dB-DR 72dB-SNDR 10MHz-BW
        2-1 MASH CT Delta-Sigma M", ISSCC 2016, paper 15.3 (discussion of
        Fig. 15.3.1).
-     - ``make sizing`` (V1 swing); ``g1_input_swing`` row (pending)
+     - ``make sizing`` (V1 swing); ``g1_input_swing`` row (``model_sndr``)
    * - The most-significant-first sign search ends on the last code below the
        null, so it leaves 0 to 1 LSB rather than half an LSB each way.
      - high
@@ -80,7 +84,7 @@ run that covers it. A case that still fails is listed in ``signoff/pending``.
        correction down by half a code step during the search, so the search
        ends within half a step of the null in normal mode.
      - ``g1_gain`` block bench (``test_shift_uv`` is half of ``g1_step_uv``);
-       ``offset_trimmed`` row (pending, trim search not built)
+       the ``trim_bench`` offset cases; ``offset_trimmed`` row (``trim``)
    * - At the low-RC corner k1*dVref was 0.46 V, so a 0.6 V input clipped at
        all ones (28.4% FS on the transistors at ff_hot) and the -6 dBFS tone
        sat 3.7 dB under that corner's reference.
@@ -108,7 +112,8 @@ run that covers it. A case that still fails is listed in ``signoff/pending``.
        beyond half a trim step. The trim budget takes the residual of the whole
        search over 600 offsets, not half a step.
      - ``make sizing`` (count error and sign errors per RC corner, search
-       residual); ``offset_trimmed`` row (pending, trim search not built)
+       residual); the ``trim_bench`` cases near a null; ``offset_trimmed``
+       row (``trim``)
    * - With the new coefficients the comparator's gain to the input,
        (1+k1)(1+k2)/G1, rises to 0.23, and the trimmed-offset sum on the worst
        of ten seeds reaches about 160 uV against 150 uV.
@@ -140,4 +145,5 @@ run that covers it. A case that still fails is listed in ``signoff/pending``.
      - medium
      - The trim bench searches at 27 C and 1.8 V and applies that code at the
        row's supply and temperature.
-     - ``offset_drift`` row, with the trim bench (pending, not built)
+     - ``offset_drift`` row: each run of the ``trim`` bench searches at 27 C
+       and 1.8 V and prints the change at the row's point with that code
