@@ -118,8 +118,11 @@ Other targets: `make layout` draws the core in Magic and writes its merged
 extraction, `make png` redraws `doc/core_layout.png` from the layout,
 `make sizing` runs the loop model's sizing script, `make blocks` runs the
 block benches (G1, trim DAC steps, phases, switches, comparator offset over 20
-seeds and its dither steps), and `make crossed` runs them at the crossed
-corners.
+seeds and its dither steps), `make crossed` runs them at the crossed
+corners, and `make plots` redraws the datasheet's curves from the model at
+each corner. `python3 bench/trim/make_cases.py` writes the trim bench's
+parameter sets (`tests/cases/trim_params.json`) from the trim command's block
+runs.
 
 ## Ports
 
@@ -140,10 +143,12 @@ corners.
 | Path | Contents |
 |---|---|
 | `ip/` | one SPICE subcircuit a block: int1, core (R1, G1, trim DAC), int2, comparator, refsw, phases, bias, and the top `dsm` |
+| `rtl/` | the trim search with its dither LFSR, SystemVerilog |
 | `layout/` | the Magic script that draws the core, and the script that renders its PNG |
-| `bench/` | ngspice decks of the specification's rows and their post-processing, their shared circuit, replicas and start states; `bench/blocks/` the block benches, `bench/crossed.toml` the crossed corners |
-| `model/` | the Python loop model and its sizing script |
-| `tools/` | measurement code used by the benches, and the merge of the core's extracted netlist |
+| `flow/` | the trim search through the stock OpenROAD flow (sky130hd) and its timing script |
+| `bench/` | ngspice decks of the specification's rows and their post-processing, their shared circuit, replicas and start states; `bench/model/` the model's block decks, `bench/trim/` the trim bench, the cocotb bench of the search and its reset test, `bench/blocks/` the block benches, `bench/crossed.toml` the crossed corners |
+| `model/` | the modulator model, its parameters from block decks, the ideal loop and its sizing script |
+| `tools/` | measurement code used by the benches, the merge of the core's extracted netlist, the flow's report reader and the datasheet's curves |
 | `signoff/` | the configurations (`dsm.toml`, `core.toml`), the locked limits and the pending list |
-| `tests/` | pytest, planted faults in `tests/faults/` |
-| `doc/` | design review, design notes and the drawn core |
+| `tests/` | pytest, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | datasheet, design review, design notes, the datasheet's curves and the drawn core |
