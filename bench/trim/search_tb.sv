@@ -30,16 +30,7 @@ module search_tb;
 
   always #(HALF_PERIOD) clk = ~clk;
 
-  trim_search dut (
-    .clk(clk),
-    .rst_n(rst_n),
-    .start(start),
-    .bs(bs),
-    .test(test),
-    .dith(dith),
-    .trim(trim),
-    .done(done)
-  );
+  trim_search dut (.*);
 
   // RECORD
   // dith_block[k] and test_block[k] hold what the search drove while bs_block[k] was shown.

@@ -37,16 +37,7 @@ module trim_search_tb;
 
   always #(HALF_PERIOD) clk = ~clk;
 
-  trim_search dut (
-    .clk(clk),
-    .rst_n(rst_n),
-    .start(start),
-    .bs(bs),
-    .test(test),
-    .dith(dith),
-    .trim(trim),
-    .done(done)
-  );
+  trim_search dut (.*);
 
   assign state = {test, done, trim};
 
