@@ -43,7 +43,8 @@ def main():
     for name, value in params.values().items():
         print(f"{name} = {value:.6g}")
     for name in ("g1_small", "g1_fit_residual", "comparator_cin", "noise_fit_error", "comparator_resolution",
-                 "dither_asymmetry"):
+                 "dither_asymmetry", "cf1_ac", "cf2_ac", "cf1_level", "cf2_level", "share1_offset", "share2_offset",
+                 "share_fit_residual"):
         print(f"{name} = {values[name]:.6g}")
     print(f"k1 = {params.k1:.6g}")
     print(f"k2 = {params.k2:.6g}")

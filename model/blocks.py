@@ -19,6 +19,14 @@ NOISE_HIGH = 4e3
 NOISE_FIT_TOLERANCE = 0.03  # of the rms in band
 DITHER_ASYMMETRY = 0.25  # of A
 TRIM_NAMES = tuple(f"trim_weight_{bit}" for bit in range(8))
+SHARE_POINTS = 4
+SHARE_NAMES = tuple(f"share_{kind}_{point}" for kind in ("decision", "level1", "level2", "charge1", "charge2")
+                    for point in range(SHARE_POINTS))
+SHARE_FIT_TOLERANCE = 0.01  # of the charge of one share, cf*dvref
+
+# The switches add a few fF to each plate. An effective Cf outside this band of the ac value
+# means a switch that never closes or a decision wired the wrong way.
+SHARE_RATIO = (0.9, 1.25)
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 TROUBLE = re.compile(r"error|fatal|abort|timestep too small|singular matrix|stepping failed|"
@@ -57,6 +65,7 @@ def decks():
     return [
         Deck("filter", "filter.sp", ("r2x", "c1", "cf1", "c2", "cf2", "comparator_cin")),
         Deck("g1", "g1.sp", ("r1", "rl", "g1_small", "test_shift") + TRIM_NAMES),
+        Deck("share", "share.sp", SHARE_NAMES),
         Deck("noise", "noise.sp", (), after=("filter",),
              params={"cf1": lambda v: v["filter"]["cf1"], "cf2": lambda v: v["filter"]["cf2"],
                      "comparator_cin": lambda v: v["filter"]["comparator_cin"]}),
@@ -190,6 +199,34 @@ def noise_fit(frequency, density, low=NOISE_LOW, high=NOISE_HIGH):
     return float(thermal), float(flicker), fitted / spectrum - 1
 
 
+def share_fit(decisions, levels, charges, dvref):
+    """Effective Cf of one integrator from the charge a share delivers with its node held.
+
+    The charge is fitted as -cf*d*dvref - cf_level*v + offset, d = +1 or -1 and v the
+    integrator's differential voltage, as the loop equations use Cf. Returns cf, cf_level,
+    offset (C) and the largest residual against cf*dvref.
+    """
+    d = np.asarray(decisions, dtype=float)
+    v = np.asarray(levels, dtype=float)
+    q = np.asarray(charges, dtype=float)
+    if d.ndim != 1 or d.shape != v.shape or d.shape != q.shape or d.size < 4:
+        raise BlockError("share: fewer than 4 points, or lists of unequal length")
+    if not np.all(np.isin(d, (-1.0, 1.0))):
+        raise BlockError("share: a decision is not +1 or -1")
+    if not np.all(np.isfinite(v)) or not np.all(np.isfinite(q)):
+        raise BlockError("share: a level or charge is not finite")
+
+    basis = np.column_stack((-d * dvref, -v, np.ones_like(d)))
+    if np.linalg.matrix_rank(basis) < 3:
+        raise BlockError("share: the points do not hold D and the level apart")
+    fit = np.linalg.lstsq(basis, q, rcond=None)[0]
+    cf, cf_level, offset = (float(value) for value in fit)
+    if not cf > 0:
+        raise BlockError(f"share: the effective Cf {cf:g} F is not positive")
+    residual = float(np.max(np.abs(q - basis @ fit))) / (cf * dvref)
+    return cf, cf_level, offset, residual
+
+
 # PARAMETERS
 
 def environment(name):
@@ -244,7 +281,26 @@ def parameters(raw, g1_transfer, input_noise, temp, dvref):
     values = dict(temp=temp, dvref=dvref, g1=g1, g3=g3, g1_offset=g1_offset,
                   comparator_offset=comparator_offset, dither=dither, thermal=thermal, flicker=flicker)
     values.update({name: raw["g1"][name] for name in ("r1", "rl", "test_shift") + TRIM_NAMES})
-    values.update({name: raw["filter"][name] for name in ("r2x", "c1", "cf1", "c2", "cf2")})
+    values.update({name: raw["filter"][name] for name in ("r2x", "c1", "c2")})
+
+    # effective Cf1 and Cf2
+    share = raw["share"]
+    decisions = [share[f"share_decision_{point}"] for point in range(SHARE_POINTS)]
+    residuals = []
+    for stage in (1, 2):
+        levels = [share[f"share_level{stage}_{point}"] for point in range(SHARE_POINTS)]
+        charges = [share[f"share_charge{stage}_{point}"] for point in range(SHARE_POINTS)]
+        cf, cf_level, offset, residual = share_fit(decisions, levels, charges, dvref)
+        if residual > SHARE_FIT_TOLERANCE:
+            raise BlockError(f"share: Cf{stage}'s charge leaves the fit by {residual:.1%} of a share")
+        ratio = cf / raw["filter"][f"cf{stage}"]
+        if not SHARE_RATIO[0] <= ratio <= SHARE_RATIO[1]:
+            raise BlockError(f"share: the effective Cf{stage} is {ratio:.3f} times the ac value")
+        values[f"cf{stage}"] = cf
+        values[f"cf{stage}_ac"] = raw["filter"][f"cf{stage}"]
+        values[f"cf{stage}_level"] = cf_level
+        values[f"share{stage}_offset"] = offset
+        residuals.append(residual)
 
     # checks beside the parameters
     values["g1_small"] = raw["g1"]["g1_small"]
@@ -253,4 +309,5 @@ def parameters(raw, g1_transfer, input_noise, temp, dvref):
     values["noise_fit_error"] = fit_error
     values["comparator_resolution"] = resolution
     values["dither_asymmetry"] = asymmetry
+    values["share_fit_residual"] = max(residuals)
     return values

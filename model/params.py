@@ -16,9 +16,9 @@ class Params(Coefficients):
     rl: float  # ohm, G1's Thevenin output resistance, one side
     r2x: float  # ohm, int2's series resistor, one side
     c1: float  # F, int1 differential, CM caps and G1's input included
-    cf1: float  # F
+    cf1: float  # F, effective: charge of one share over dvref, the switches' own charge included
     c2: float  # F, int2 differential, MIM plus the comparator's input
-    cf2: float  # F
+    cf2: float  # F, effective, as cf1
     g1: float  # V/V, G1's differential Thevenin gain
     g3: float  # V/V^3, cubic term at G1's input
     g1_offset: float  # V at G1's input, added to v1
@@ -89,11 +89,12 @@ def _number(values, name):
 def params_from_values(values: dict) -> Params:
     """Params from a dict of printed names, such as the block decks' figures.
 
-    Names (SI units): temp (C), r1, rl, r2x (ohm, one side), c1, cf1, c2, cf2 (F,
-    differential), g1 (V/V), g3 (V/V^3), g1_offset, test_shift (V at G1's input),
-    trim_weight_0 ... trim_weight_7 (V at G1's input, bit 0 to 7), comparator_offset,
-    dither (V at int2), thermal (V^2/Hz), flicker (V^2), and optionally ts (s) and
-    dvref (V). Values may be numbers or numeric strings; other names are ignored.
+    Names (SI units): temp (C), r1, rl, r2x (ohm, one side), c1, c2 (F, differential),
+    cf1, cf2 (F, effective feedback capacitance), g1 (V/V), g3 (V/V^3), g1_offset,
+    test_shift (V at G1's input), trim_weight_0 ... trim_weight_7 (V at G1's input, bit 0
+    to 7), comparator_offset, dither (V at int2), thermal (V^2/Hz), flicker (V^2), and
+    optionally ts (s) and dvref (V). Values may be numbers or numeric strings; other names
+    are ignored.
     """
     if not isinstance(values, dict):
         raise ValueError("parameters: expected a dict of names and values")

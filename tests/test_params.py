@@ -5,12 +5,20 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.blocks import BlockError, g1_fit, measure_values, noise_fit, parameters, read_log
+from model.blocks import SHARE_NAMES, BlockError, g1_fit, measure_values, noise_fit, parameters, read_log, share_fit
 from model.params import Params, params_from_values
 
 CASES = Path(__file__).parent / "cases"
 VALUES = json.loads((CASES / "model_params.json").read_text())
 FILTER_NAMES = ("r2x", "c1", "cf1", "c2", "cf2", "comparator_cin")
+FILTER_CF1 = 1.21106e-12  # tt, ac on the plates alone
+FILTER_CF2 = 7.306e-14
+SHARE_DECISIONS = (1, 1, -1, -1)
+SHARE_LEVELS = (-0.04, 0.04, -0.04, 0.04)
+
+
+def share_charges(cf, cf_level, offset, dvref=0.9, decisions=SHARE_DECISIONS, levels=SHARE_LEVELS):
+    return [-cf * d * dvref - cf_level * v + offset for d, v in zip(decisions, levels)]
 
 
 # NAMES
@@ -164,15 +172,126 @@ def test_noise_fit_needs_the_band():
         noise_fit(frequency, np.full(50, 70e-9))
 
 
+# SHARE FIT
+
+def test_share_fit_known_answer():
+    charges = share_charges(1.22e-12, 1.217e-12, 3e-17)
+    cf, cf_level, offset, residual = share_fit(SHARE_DECISIONS, SHARE_LEVELS, charges, 0.9)
+    assert cf == pytest.approx(1.22e-12, rel=1e-9)
+    assert cf_level == pytest.approx(1.217e-12, rel=1e-9)
+    assert offset == pytest.approx(3e-17, rel=1e-6)
+    assert residual < 1e-9
+
+
+def test_share_fit_uses_dvref():
+    charges = share_charges(1.22e-12, 1.217e-12, 0.0, dvref=0.45)
+    assert share_fit(SHARE_DECISIONS, SHARE_LEVELS, charges, 0.45)[0] == pytest.approx(1.22e-12, rel=1e-9)
+    assert share_fit(SHARE_DECISIONS, SHARE_LEVELS, charges, 0.9)[0] == pytest.approx(0.61e-12, rel=1e-6)
+
+
+def test_share_fit_in_any_order():
+    decisions = (-1, 1, -1, 1, 1, -1)
+    levels = (0.04, 0.04, -0.04, -0.04, 0.0, 0.0)
+    charges = share_charges(7.8e-14, 7.6e-14, -5e-18, decisions=decisions, levels=levels)
+    forward = share_fit(decisions, levels, charges, 0.9)
+    backward = share_fit(decisions[::-1], levels[::-1], charges[::-1], 0.9)
+    assert forward[0] == pytest.approx(7.8e-14, rel=1e-9)
+    assert forward[1] == pytest.approx(7.6e-14, rel=1e-9)
+    assert backward[:3] == pytest.approx(forward[:3], rel=1e-9)
+
+
+@pytest.mark.parametrize("point, cf, residual", [(0, 0.99, 0.01 / 0.99), (3, 1.01, 0.01 / 1.01)])
+def test_share_fit_residual_against_the_fitted_share(point, cf, residual):
+    # A point off by 4% of a share moves the fitted Cf by 1%, down at D = +1 and up at D = -1.
+    charges = share_charges(1.22e-12, 1.22e-12, 0.0)
+    charges[point] += 0.04 * 1.22e-12 * 0.9
+    fit = share_fit(SHARE_DECISIONS, SHARE_LEVELS, charges, 0.9)
+    assert fit[0] == pytest.approx(cf * 1.22e-12, rel=1e-9)
+    assert fit[3] == pytest.approx(residual, rel=1e-9)
+
+
+def test_share_fit_swapped_decision_fails():
+    charges = share_charges(1.22e-12, 1.217e-12, 0.0)
+    with pytest.raises(BlockError, match="not positive"):
+        share_fit([-d for d in SHARE_DECISIONS], SHARE_LEVELS, charges, 0.9)
+
+
+def test_share_fit_swapped_levels_read_as_a_negative_level_term():
+    charges = share_charges(1.22e-12, 1.217e-12, 0.0)
+    cf, cf_level, _, _ = share_fit(SHARE_DECISIONS, [-v for v in SHARE_LEVELS], charges, 0.9)
+    assert cf == pytest.approx(1.22e-12, rel=1e-9)
+    assert cf_level == pytest.approx(-1.217e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("decisions, levels, message", [
+    ((1, 1, 1, 1), SHARE_LEVELS, "apart"),
+    (SHARE_DECISIONS, (0.04, 0.04, 0.04, 0.04), "apart"),
+    ((1, 0, -1, -1), SHARE_LEVELS, r"\+1 or -1"),
+    ((1, 1, -1), (-0.04, 0.04, -0.04), "fewer than 4"),
+    (SHARE_DECISIONS, (-0.04, 0.04, float("nan"), 0.04), "not finite"),
+])
+def test_share_fit_bad_points_fail(decisions, levels, message):
+    charges = share_charges(1.22e-12, 1.217e-12, 0.0, decisions=decisions[:len(levels)], levels=levels)
+    with pytest.raises(BlockError, match=message):
+        share_fit(decisions, levels, charges, 0.9)
+
+
+@pytest.mark.parametrize("garbled", [float("nan"), float("inf")])
+def test_share_fit_garbled_charge_fails(garbled):
+    charges = share_charges(1.22e-12, 1.217e-12, 0.0)
+    charges[2] = garbled
+    with pytest.raises(BlockError, match="not finite"):
+        share_fit(SHARE_DECISIONS, SHARE_LEVELS, charges, 0.9)
+
+
+def test_share_log_from_the_deck():
+    values = read_log(CASES / "model_share.log", SHARE_NAMES)
+    points = range(4)
+    decisions = [values[f"share_decision_{point}"] for point in points]
+    cf1, cf2 = (share_fit(decisions, [values[f"share_level{stage}_{point}"] for point in points],
+                          [values[f"share_charge{stage}_{point}"] for point in points], 0.9) for stage in (1, 2))
+    # tt: a few fF of switch charge on top of the ac values
+    assert cf1[0] == pytest.approx(1.2201e-12, rel=1e-4)
+    assert cf2[0] == pytest.approx(7.792e-14, rel=1e-3)
+    assert cf1[0] / FILTER_CF1 == pytest.approx(1.0075, abs=0.001)
+    assert cf2[0] / FILTER_CF2 == pytest.approx(1.066, abs=0.002)
+
+
+def test_share_log_missing_charge_fails(tmp_path):
+    text = (CASES / "model_share.log").read_text()
+    lines = [line for line in text.splitlines() if not line.startswith("share_charge2_1 =")]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    with pytest.raises(BlockError, match="share_charge2_1"):
+        read_log(tmp_path / "run.log", SHARE_NAMES)
+
+
 # PARAMETERS FROM RUNS
 
-def runs(rise=0.5e-3, fall=-0.5e-3, offset=-20e-6, edge=0):
+def share_run(cf1, cf2, bump1=0.0, bump2=0.0):
+    charge1 = share_charges(cf1, 0.998 * cf1, 2e-17)
+    charge1[1] += bump1
+    charge2 = share_charges(cf2, 0.97 * cf2, -5e-18)
+    charge2[2] += bump2
+    share = {}
+    for point in range(4):
+        share[f"share_decision_{point}"] = SHARE_DECISIONS[point]
+        share[f"share_level1_{point}"] = SHARE_LEVELS[point]
+        share[f"share_level2_{point}"] = SHARE_LEVELS[point]
+        share[f"share_charge1_{point}"] = charge1[point]
+        share[f"share_charge2_{point}"] = charge2[point]
+    return share
+
+
+def runs(rise=0.5e-3, fall=-0.5e-3, offset=-20e-6, edge=0, share=None):
     comparator = lambda threshold: {"threshold": threshold, "resolution": 1e-5, "at_window_edge": edge}
     g1 = {name: VALUES[name] for name in ("r1", "rl", "test_shift")}
     g1.update({f"trim_weight_{bit}": VALUES[f"trim_weight_{bit}"] for bit in range(8)})
     g1["g1_small"] = 10.25
     filter_values = {name: VALUES.get(name, 1e-11) for name in FILTER_NAMES}
-    return {"g1": g1, "filter": filter_values, "offset": comparator(offset),
+    filter_values.update(cf1=FILTER_CF1, cf2=FILTER_CF2)
+    if share is None:
+        share = share_run(VALUES["cf1"], VALUES["cf2"])
+    return {"g1": g1, "filter": filter_values, "share": share, "offset": comparator(offset),
             "rise": comparator(rise), "fall": comparator(fall)}
 
 
@@ -200,7 +319,47 @@ def test_parameters_make_params():
     assert params.g1 == pytest.approx(10.2, rel=1e-6)
     assert params.g1_offset == pytest.approx(40e-6, rel=1e-4)
     assert params.thermal == pytest.approx(5e-15, rel=1e-6)
-    assert params.cf1 == VALUES["cf1"]
+    assert params.cf1 == pytest.approx(VALUES["cf1"], rel=1e-9)
+    assert params.cf2 == pytest.approx(VALUES["cf2"], rel=1e-9)
+
+
+def test_parameters_keep_the_ac_values_beside_the_effective_ones():
+    values = from_runs(runs(share=share_run(1.25e-12, 8e-14)))
+    assert values["cf1"] == pytest.approx(1.25e-12, rel=1e-9)
+    assert values["cf2"] == pytest.approx(8e-14, rel=1e-9)
+    assert values["cf1_ac"] == FILTER_CF1 and values["cf2_ac"] == FILTER_CF2
+    assert values["cf1_level"] == pytest.approx(0.998 * 1.25e-12, rel=1e-9)
+    assert values["cf2_level"] == pytest.approx(0.97 * 8e-14, rel=1e-9)
+    assert values["share1_offset"] == pytest.approx(2e-17, rel=1e-6)
+    assert values["share2_offset"] == pytest.approx(-5e-18, rel=1e-6)
+    assert values["share_fit_residual"] < 1e-9
+
+
+@pytest.mark.parametrize("cf1, cf2, stage", [(0.5e-12, 7.8e-14, 1), (1.22e-12, 1.1e-13, 2), (1.22e-12, 6e-14, 2)])
+def test_effective_cf_far_from_the_ac_value_fails(cf1, cf2, stage):
+    with pytest.raises(BlockError, match=f"Cf{stage} is"):
+        from_runs(runs(share=share_run(cf1, cf2)))
+
+
+def test_charge_off_the_fit_fails():
+    # A point off by 5% of a share leaves a quarter of that on every point after the fit.
+    with pytest.raises(BlockError, match="Cf1's charge leaves the fit"):
+        from_runs(runs(share=share_run(1.22e-12, 7.8e-14, bump1=0.05 * 1.22e-12 * 0.9)))
+    with pytest.raises(BlockError, match="Cf2's charge leaves the fit"):
+        from_runs(runs(share=share_run(1.22e-12, 7.8e-14, bump2=0.05 * 7.8e-14 * 0.9)))
+
+
+@pytest.mark.parametrize("bump1, bump2, worst", [(0.02, 0.008, 0.005), (0.008, 0.02, 0.005)])
+def test_share_residual_is_the_worse_stage(bump1, bump2, worst):
+    share = share_run(1.22e-12, 7.8e-14, bump1=bump1 * 1.22e-12 * 0.9, bump2=bump2 * 7.8e-14 * 0.9)
+    assert from_runs(runs(share=share))["share_fit_residual"] == pytest.approx(worst, rel=0.01)
+
+
+def test_missing_share_run_fails():
+    raw = runs()
+    del raw["share"]["share_charge2_3"]
+    with pytest.raises(KeyError):
+        from_runs(raw)
 
 
 def test_search_at_window_edge_fails():
