@@ -384,14 +384,38 @@ counts the ones that each forced bit leaves in the window.
 Model gain at three-quarter scale
 ---------------------------------
 
-``model_agree`` at ff_hot read 1.56 %FS against 2 %FS, four counts of five.
-At +-3/4 scale the model's mean is larger than the transistors' at every
-corner, as if its k1 were 1.5 to 2.5% low. The model takes Cf1 and Cf2 from an
-ac run of the integrator blocks alone, without the charge that the reference
-switches put on the plates. The whole-circuit record also shows that the
-comparator's decision matches the sign of int2 at the strobe in only about
-85% of clocks, because of the preamp's lag and the kick of the share, while
-the model decides on int2 itself.
+The first ``model_agree`` runs read 0.78, 0.78 and 1.56 %FS at tt, ss_cold
+and ff_hot against 2 %FS, the last four counts of five. At +-3/4 scale the
+model's mean was larger than the transistors' at every corner, as if its k1
+were 1.5 to 2.5% low. The model took Cf1 and Cf2 from an ac run of the
+integrator blocks alone, without the charge that the reference switches put on
+the plates. A block deck (``bench/model/share.sp``) now holds each
+integrator's nodes with a source and integrates the charge of each share with
+D high and low at +-40 mV, through the netlist's phases and switches. The
+effective Cf1 is 0.7 to 0.8% above the ac value and Cf2 5.8 to 7.8% above it.
+The deck needs reltol 1e-5 and a 5 ns step cap, because at the default reltol
+the charge moved by up to 9% with the step cap. With the effective values the
+agreement reads 0.78, 0.39 and 1.17 %FS, and the worst point at ss_cold and
+ff_hot moved to zero input. About a third of the gap at 3/4 scale is
+explained. Nothing was tuned to the transistor result.
+
+Whole-circuit decisions against the preamp
+------------------------------------------
+
+In the whole-circuit record the comparator's decision matches the sign of int2
+at the strobe in only about 85% of clocks. Replayed alone with the record's
+int2 waveform and dither, the comparator follows int2 except in four clocks
+where int2 is under 0.8 mV and ramping. Rerunning 176 clocks of the whole
+circuit shows decisions against the preamp's own output at the strobe even
+when that output is 39 to 71 mV: 6 of 167 clocks at the benches' step control
+(trtol 14, 20 ns cap) and 2 of 167 at trtol 7 with a 2 ns cap. Part of the
+mismatch is therefore numerical. A step at int2 within 60 ns of the strobe is
+not seen at all, and one at the share (122 ns before) is seen at about half
+(0.46 to 0.58 over the corners), because the preamp first swings the wrong
+way and recovers over about 70 ns. Neither a delay nor a single pole
+describes that, so the model still decides on int2. This is not mended. The
+function rows hold bitstream means, which a few wrong decisions move by
+counts, and ``model_agree`` bounds the difference.
 
 Trimmed runs at 85 C not settled to 5 uV
 ----------------------------------------
