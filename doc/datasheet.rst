@@ -122,7 +122,7 @@ worst corner of tt, ss_cold (ss, 1.71 V, 0 C, high R and C) and ff_hot (ff,
      - Source
    * - SNDR in 4 kHz, -6 dBFS 1 kHz tone
      - at least 72 dB
-     - 82.7 dB (86.0 tt, 86.7 ss_cold)
+     - 82.8 dB (85.8 tt, 86.7 ss_cold)
      - model, ff_hot
    * - Peak SNDR
      -
@@ -130,7 +130,7 @@ worst corner of tt, ss_cold (ss, 1.71 V, 0 C, high R and C) and ff_hot (ff,
      - model, ss_cold
    * - Swing at G1's input, -6 dBFS tone
      - at most 80 mVpp
-     - 70.3 mVpp
+     - 65.0 mVpp
      - model, ff_hot
    * - Mean error at quarter-scale DC against R1 and Cf1
      - at most 2 %FS
@@ -138,7 +138,7 @@ worst corner of tt, ss_cold (ss, 1.71 V, 0 C, high R and C) and ff_hot (ff,
      - extracted, tt
    * - Model mean against transistors, 0 to 3/4 scale
      - at most 2 %FS
-     - 1.56 %FS
+     - 1.17 %FS
      - model and extracted, ff_hot
    * - Input noise, 1 Hz to 4 kHz, 85 C
      - at most 8 uVrms
@@ -158,11 +158,11 @@ worst corner of tt, ss_cold (ss, 1.71 V, 0 C, high R and C) and ff_hot (ff,
      - extracted, 27 C
    * - Offset after trim, 27 C and 1.8 V
      - within +-150 uV
-     - 14 to 36 uV over 3 seeds
+     - -44 to +68 uV over 10 seeds
      - extracted, trim bench
    * - Change of the trimmed offset over supply and temperature
      - at most 1 mV
-     - -42 to +234 uV over 3 seeds
+     - -81 to +234 uV over 10 seeds
      - extracted, trim bench
    * - Analog power with the reference charge
      - at most 130 uW
@@ -173,10 +173,11 @@ worst corner of tt, ss_cold (ss, 1.71 V, 0 C, high R and C) and ff_hot (ff,
      - 0.130 mm2
      - layout
 
-The SNDR, swing, noise, offset and power rows come from ``signoff run`` in the
-clean-clone CI run, except the trimmed offset and its drift, which come from
-``signoff sim signoff/dsm.toml trim`` at tt over seeds 1 to 3 (README). The
-specification holds the trimmed rows over ten seeds in CI.
+Every figure comes from ``signoff run`` of ``signoff/dsm.toml`` in the
+clean-clone CI run (README), except the peak SNDR, which comes from
+``make plots``. The trimmed offset and its drift are over seeds 1 to 10 at tt,
+the drift over 0 and 85 C and 1.71 and 1.89 V with the code found at 27 C and
+1.8 V.
 
 .. figure:: spectrum.png
 

@@ -353,7 +353,10 @@ Each share is measured at tt, on the worst of ten seeds.
 
 The sum stays under 140 uV only with the residual that one offset in ten
 exceeds. With the worst residual of the 600 offsets it comes to 168.5 uV.
-The ``offset_trimmed`` row, measured once the trim bench exists, decides.
+The ``offset_trimmed`` row decides. In CI the trim bench read -44.5 to
++67.8 uV over its 10 seeds at 27 C and 1.8 V, with the code from the model's
+search applied to the extracted core, so the row and the stretch row are met
+although the comparator's share stays above its target.
 
 Trim bench on one mismatch draw
 -------------------------------
@@ -425,3 +428,14 @@ runs as ``settle_uv``. On seed 2 (-730 uV untrimmed) the run at 85 C and
 1.89 V read 8.3 uV, against 2.5 to 5.0 uV at every other point of seeds 1 to
 3. No row holds this figure. It is small against the 234 uV drift of that
 seed and the 1 mV limit.
+
+Swing at int1 on the transistors
+--------------------------------
+
+The ``modulator`` bench prints the peak-to-peak of int1's continuous waveform
+over its 512-clock window at quarter-scale DC: 89.1, 77.7 and 84.9 mVpp at tt,
+ss_cold and ff_hot in CI. The ``g1_input_swing`` row holds the model's V1,
+one value a clock at the -6 dBFS tone, which reads 57.6, 49.4 and 65.0 mVpp.
+The two are not the same quantity, because the continuous waveform carries
+each share's step and the switching edges. We have not compared them on one
+input, so the transistor figure is written here and not judged.

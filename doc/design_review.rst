@@ -66,8 +66,11 @@ run that covers it. A case that still fails is listed in ``signoff/pending``.
        bench, and the benches now use a 20 ns step cap with a raised trtol
        (2.1 to 2.8 times faster, README). The drawn core is simulated with its
        parallel unit transistors merged, without which a run of the core was
-       17 times slower. The whole CI run took 35 minutes (2095 s) and 212 CPU-minutes on 8
-       cores, over the 180 CPU-minutes aimed at (``signoff/pending``).
+       17 times slower. With the model and trim benches the whole CI run
+       took 72 minutes (4344 s) and 512 CPU-minutes on 8 cores, over the 30
+       minutes and 180 CPU-minutes aimed at (``signoff/pending``). model_agree
+       runs its five points in parallel, and the trim bench feeds the search
+       a block of 1024 clocks at a time.
      - CI wall time, printed by ``.ci/run`` and recorded in the README
    * - The rule "a1 near b2/G1" read with b2 = 1 - a2 gives a1 near 0.1, a
        60 mV step at G1's input and a 25% gain error.
@@ -122,7 +125,8 @@ run that covers it. A case that still fails is listed in ``signoff/pending``.
        against the 0.075 mV wanted, and five sizing and switch changes broke
        the dither step or the decision delay. The budget is written at tt with
        each share measured and closes at 136.5 uV only with the search
-       residual that one offset in ten exceeds (design notes).
+       residual that one offset in ten exceeds (design notes). The trim
+       bench then measured -44.5 to +67.8 uV over its 10 seeds in CI.
      - ``comparator_offset`` block bench over 20 seeds; the budget in
        ``doc/design_notes.rst``; ``comparator_offset_budget`` and
        ``offset_trimmed`` in ``signoff/pending``

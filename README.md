@@ -23,51 +23,58 @@ its idle patterns.
 
 ## Results
 
-Figures come, except for noise, from one `signoff run` of `signoff/dsm.toml` and `signoff/core.toml`
-in a clean clone (the CI run), worst corner shown. The core (R1, G1 and its
-trim DAC) is drawn and every bench simulates its extracted netlist, so the
-figures below are from the extracted core with the other blocks on the
-schematic with estimated wire loads. Open items are listed in
-`signoff/pending`, which every run prints.
+Every figure comes from one clean-clone CI run (`bash .ci/run`), which gave
+SIGNOFF PASS on `signoff/dsm.toml` and on `signoff/core.toml`. The worst corner
+is shown. The core (R1, G1 and its trim DAC) is drawn, and every bench
+simulates its extracted netlist with the other blocks on the schematic with
+estimated wire loads. Model rows come from the Python model with every
+parameter measured by block decks at the same corner on that netlist. Items
+still open are listed in `signoff/pending`, which every run prints.
 
-| Row | Limit | Figure | Where | Status |
+| Row | Limit | Figure | Where, source | Status |
 |---|---|---|---|---|
-| function_typical | at most 2 %FS | 0.84 %FS | tt, quarter scale | met |
-| function_corners | at most 2 %FS | 0.84 %FS (0.13 ss_cold, 0.47 ff_hot) | tt | met |
-| power | at most 130 uW | 54.0 uW | tt | met |
-| full_scale_ff (project) | at most 2 %FS | 0.0 %FS (means 0.8125 and 0.4063) | ff_hot | met |
-| offset_untrimmed_sigma | at most 2000 uV | 360 uV sigma | tt, 20 seeds, code 128 | met |
-| trim_span | at least 10 mV | 10.10 mV (11.32 tt, 12.63 ss_cold) | ff_hot, 27 C | met |
-| trim_step | 60 to 100 uV | 79.3 to 99.0 uV (88.8 tt) | ss_cold and ff_hot ends, 27 C | met |
-| trim_carry (project) | above 0 uV | 70.5 to 109.0 uV | tt, 20 seeds | met |
-| offset_settled, trim_dac_settled, trim_dac_settled_seeds (project) | at most 5 uV | 4.73 uV (trim_dac seeds), 4.60 uV (offset seeds), 3.28 uV (ss_cold) | tt seeds, every corner | met |
+| function_typical | at most 2 %FS | 0.84 %FS | tt, quarter scale, transistors | met |
+| function_corners | at most 2 %FS | 0.84 %FS (0.13 ss_cold, 0.47 ff_hot) | tt, transistors | met |
+| power | at most 130 uW | 54.0 uW | tt, transistors | met |
+| offset_untrimmed_sigma | at most 2000 uV | 360 uV sigma | tt, 20 seeds, code 128, transistors | met |
+| offset_trimmed | within +-150 uV | -44.5 to +67.8 uV | tt, 10 seeds, trim bench, transistors | met |
+| offset_trimmed_tight (stretch) | within +-100 uV | -44.5 to +67.8 uV | as above | met |
+| offset_drift | at most 1000 uV | -81.3 to +234.3 uV | 10 seeds at 0 and 85 C, 1.71 and 1.89 V, code from 27 C | met |
+| trim_span | at least 10 mV | 10.10 mV (11.32 tt, 12.63 ss_cold) | ff_hot, 27 C, transistors | met |
+| trim_step | 60 to 100 uV | 79.3 to 99.0 uV (88.8 tt) | 27 C, transistors | met |
 | noise | at most 8 uVrms | 6.28 uVrms (5.71 tt, 5.17 ff_hot) | ss_cold, 85 C, .noise estimate | met |
-| offset_trimmed, offset_drift | 150 uV, 1 mV | not measured | | pending: trim search and trim bench not built |
-| sndr, g1_input_swing | 72 dB, 80 mVpp | not measured | | pending: model bench not built; `make sizing` gives 85.3 to 89.1 dB and at most 73.6 mVpp on the ideal loop |
-| model_agreement | 2 %FS | not measured | | pending: model bench not built |
-| trim_bench, trim_reset, trim_routed, trim_setup, trim_hold | | not measured | | pending: trim search RTL not built |
+| sndr | at least 72 dB | 82.8 dB (85.8 tt, 86.7 ss_cold) | ff_hot, model | met |
+| sndr_stretch (stretch) | at least 80 dB | 82.8 dB | ff_hot, model | met |
+| g1_input_swing | at most 80 mVpp | 65.0 mVpp (57.6 tt, 49.4 ss_cold) | ff_hot, model | met |
+| model_agreement | at most 2 %FS | 1.17 %FS (0.78 tt, 0.39 ss_cold) | ff_hot, model against transistors | met |
+| trim_bench | 0 failed checks | 0 | cocotb around the model | met |
+| trim_reset | 0 unknown outputs | 0 | Icarus | met |
+| trim_routed | 0 violations | 0 | stock flow, sky130hd | met |
+| trim_setup | at least 0 ns | 17.03 ns | slow and fast Liberty, 5% derate | met |
+| trim_hold | at least 0 ns | 0.149 ns | as above | met |
+| full_scale_ff (project) | at most 2 %FS | 0.0 %FS (means 0.8125 and 0.4063) | ff_hot, transistors | met |
+| trim_carry (project) | above 0 uV | 70.5 to 109.0 uV | tt, 20 seeds, transistors | met |
+| offset_settled, trim_dac_settled, trim_dac_settled_seeds (project) | at most 5 uV | 4.60, 3.28 and 4.73 uV | tt seeds, every corner | met |
 | core (signoff/core.toml) | DRC, LVS, G1 gain at least 8 | DRC clean, LVS match, G1 8.21 (10.23 tt, 11.80 ss_cold) | extracted core | SIGNOFF PASS |
 
-Also pending, with their figures in `signoff/pending`: the comparator's offset
+The planted faults are caught in the same run: `tests/faults/c1_plates_short.patch`
+(C1 placed with 23 unit plates a half in place of 33) makes `g1_input_swing`
+fail at two corners (103.95 mVpp at ff_hot), `tests/faults/trim_count_short.patch`
+(the search's decision one counted clock short) makes `trim_bench` report 37
+failed checks, `tests/faults/trim_msb_swapped.patch` (the trim MSB steered to
+the wrong side, in the schematic and the layout alike) makes `trim_span` fail,
+and `tests/faults/dac_bits_swapped.patch` (DAC bits 1 and 2 swapped in the
+layout) makes LVS of the core fail.
+
+Still open in `signoff/pending`, with their figures: the comparator's offset
 against the trimmed-offset budget (0.116 mV sigma at int2 against 0.075 mV),
-and two crossed-corner cases, the trim window and the comparator's dither step
-at ss, 85 C and high R.
+two crossed-corner cases (the trim window, and the comparator's dither step at
+ss, 85 C and high R), and CI's run time.
 
-The noise figure is from `signoff sim signoff/dsm.toml noise` at the three
-corners after the CI run, once the noise bench took Cf1 and Cf2 from the
-shared replicas. Before that it still held the first build's Cf1 and Cf2 and
-read 5.71 uVrms in CI.
-
-The planted faults are caught: `tests/faults/trim_msb_swapped.patch` (the
-trim MSB steered to the wrong side, in the schematic and the layout alike)
-makes `trim_span` fail, and
-`tests/faults/dac_bits_swapped.patch` (DAC bits 1 and 2 swapped in the layout)
-makes LVS of the core fail. The block benches (`make blocks`, schematic) gave
-at tt: G1 gain 10.25 (8.3 at ff_hot), comparator offset 0.116 mV sigma over 20
-seeds, dither step +-0.51 mV, phase gap 5.6 ns (4.0 ns at ff_hot).
-`make sizing` gives the ideal loop's SQNR, range, count error and search
-residual at each RC corner. The crossed corners (`make crossed`) are tabled in
-`doc/design_notes.rst`.
+The trim search is 306 cells after routing (3786 um2 at 44% utilisation); its
+flow takes about 2.5 minutes. The trim bench's runs print the model's residual
+beside the transistors' trimmed offset: on seeds 1 to 3 they read 29.8, 27.2
+and 29.9 uV (model) against 35.6, 29.2 and 14.2 uV (transistors).
 
 ### Run times
 
@@ -93,11 +100,15 @@ and 2.1 times faster than before rather than 2.9 and 2.6 times.
 On the rescaled loop with the extracted core, one whole-circuit run at tt took
 457 s (0.84 %FS, 54.0 uW) and the full_scale bench's two runs at ff_hot took
 800 s, both with other runs sharing the machine.
-The clean-clone CI run (`bash .ci/run`, 8 cores) took 2095 s of wall time and
-212 CPU-minutes, with both planted faults' reruns. That is
-over the 30 minutes and the 180 CPU-minutes aimed at. Most of it is trim_dac
-over 20 seeds for `trim_carry` and the offset bench over 20 seeds, and every
-ngspice process runs about three times slower while eight share the machine.
+The clean-clone CI run (`bash .ci/run`, 8 cores) took 4344 s of wall time and
+512 CPU-minutes, with the three planted faults' reruns, against 2095 s and 212
+CPU-minutes before the model and trim benches. That is over the 30 minutes and
+the 180 CPU-minutes aimed at, and under the 120-minute limit. The trim bench
+takes most of the new time: 50 runs (10 seeds at 27 C and 10 seeds at each of
+four supply and temperature points) of 4 to 5 CPU-minutes each (15 runs took 77.5 CPU-minutes in
+a `signoff sim` run), most of it in three offset runs of the loop filter.
+model_agree runs five whole circuits at each corner, each 170 to 250 s at one
+thread when three ran at once outside CI.
 
 ## Getting started
 
