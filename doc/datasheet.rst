@@ -126,7 +126,7 @@ worst corner of tt, ss_cold (ss, 1.71 V, 0 C, high R and C) and ff_hot (ff,
      - model, ff_hot
    * - Peak SNDR
      -
-     - 88.4 dB at -3 dBFS
+     - 87.5 dB at -3 dBFS
      - model, ss_cold
    * - Swing at G1's input, -6 dBFS tone
      - at most 80 mVpp
