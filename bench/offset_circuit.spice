@@ -1,5 +1,7 @@
 * Loop filter with D alternating from the bench, for the offset and trim benches
-.param fs=4.096meg ts={1/fs} vcm=0.9 cpre=10p
+.param fs=4.096meg ts={1/fs} vcm=0.9
+* The preamp's gate capacitance at int2 enters the start state only (cin_pf of comparator_offset at tt).
+.param cpre=10p
 
 * SUPPLY, REFERENCES AND BIAS
 vdd vdd 0 {vdd}
@@ -37,14 +39,19 @@ xd3n db d 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=
 
 * BLOCKS
 xbias ibias ig1 ipre vdd 0 bias
-rpre ipre 0 500k
 xphases clk p1 p1b p2 p2b vdd 0 phases
 xrefsw p1 p1b p2 p2b d db test refp refn vinp vinn r1p r1n int1p int1n cf1a cf1b int2p int2n cf2a cf2b vdd 0 refsw
 xint1 int1p int1n cf1a cf1b 0 int1
 xcore r1p r1n int1p int1n g1p g1n ig1 t7 t6 t5 t4 t3 t2 t1 t0 test vdd 0 core
 xint2 g1p g1n int2p int2n cf2a cf2b 0 int2
-* Preamp gate load on int2, 10 pF differential (cin_pf of comparator_offset at tt)
-cpre int2p int2n {cpre}
+
+* COMPARATOR AS INT2'S LOAD
+* Held in reset with clk high and no dither, because D comes from the bench. Its kick would
+* move int2 only, which the Thevenin average below does not see.
+xcomp int2p int2n vbd 0 ipre dcomp dbcomp bscomp vdd 0 comparator
+cdcomp dcomp 0 50f
+cdbcomp dbcomp 0 50f
+cbscomp bscomp 0 20f
 
 * STEP CONTROL
 * At the default reltol a 2 ns step cap moved the offset at tt by 73 uV from runs at reltol

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from tools.measure import (bits_from_samples, bitstream_mean, clock_bits, full_scale_error_pct, ideal_mean,
+from tools.measure import (bits_from_samples, bitstream_mean, clock_bits, decisions_against, full_scale_error_pct,
+                           ideal_mean, rising_crossings, strobe_decisions,
                            integrate_noise, interpolate_null, mean_error_pct, read_wrdata, sample_at,
                            sndr_db, worst)
 
@@ -321,3 +322,86 @@ def test_worst(values, expected):
 def test_bad_input_raises(call):
     with pytest.raises(ValueError):
         call()
+
+
+# REPEATED TIME POINTS
+
+def test_read_wrdata_repeated_time_keeps_later_row(tmp_path):
+    text = "0 0.0\n1e-9 0.5\n1e-9 0.75\n2e-9 1.0\n"
+    x, (first,) = read_wrdata(write(tmp_path, text), 1)
+    assert x.tolist() == [0.0, 1e-9, 2e-9]
+    assert first.tolist() == [0.0, 0.75, 1.0]
+
+
+def test_read_wrdata_scale_backwards(tmp_path):
+    with pytest.raises(ValueError):
+        read_wrdata(write(tmp_path, "0 0.0\n2e-9 0.5\n1e-9 0.75\n"), 1)
+
+
+# CROSSINGS AND DECISIONS
+
+def test_rising_crossings_interpolated():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    v = np.array([0.0, 1.0, 0.0, 0.0, 2.0, 2.0])
+    assert rising_crossings(t, v, 0.5).tolist() == [0.5, 3.25]
+    assert rising_crossings(t, -v, -0.5).tolist() == [1.5]
+
+
+def strobe_record(preamp_levels, decisions, period=100.0):
+    """A strobe at 10 + k period, the preamp holding its level around it and d settling 20 later."""
+    t, strobe, preamp, d, int2 = [], [], [], [], []
+    for k, (level, decision) in enumerate(zip(preamp_levels, decisions)):
+        start = k * period
+        for offset, s, dd in ((0, 0, None), (9, 0, None), (11, 1.8, None), (30, 1.8, decision), (60, 0, decision)):
+            t.append(start + offset)
+            strobe.append(s)
+            preamp.append(level)
+            int2.append(level / 20)
+            d.append(1.8 if (dd if dd is not None else (decisions[k - 1] if k else 1)) > 0 else 0.0)
+    t.append(len(preamp_levels) * period)
+    for series, value in ((strobe, 0), (preamp, 0), (int2, 0), (d, d[-1])):
+        series.append(value)
+    return [np.array(series, float) for series in (t, strobe, preamp, d, int2)]
+
+
+def test_strobe_decisions_rows():
+    t, strobe, preamp, d, int2 = strobe_record([2e-3, -3e-3, 0.5e-3], [1, -1, -1])
+    rows = strobe_decisions(t, strobe, preamp, d, int2, 1.8, 30.0)
+    assert rows[:, 0].tolist() == pytest.approx([10.0, 110.0, 210.0])
+    assert rows[:, 1].tolist() == pytest.approx([1e-4, -1.5e-4, 0.25e-4])
+    assert rows[:, 2].tolist() == pytest.approx([2e-3, -3e-3, 0.5e-3])
+    assert rows[:, 3].tolist() == [1, -1, -1]
+
+
+def test_strobe_decisions_read_late_enough():
+    # Read 5 after the strobe, d still holds the previous decision, so the first flip is missed.
+    t, strobe, preamp, d, int2 = strobe_record([2e-3, -3e-3], [1, -1])
+    assert strobe_decisions(t, strobe, preamp, d, int2, 1.8, 5.0)[:, 3].tolist() == [1, 1]
+
+
+def test_strobe_decisions_no_strobe():
+    t, strobe, preamp, d, int2 = strobe_record([2e-3], [1])
+    with pytest.raises(ValueError):
+        strobe_decisions(t, np.zeros_like(strobe), preamp, d, int2, 1.8, 30.0)
+    with pytest.raises(ValueError):
+        strobe_decisions(t, strobe, preamp[:-1], d, int2, 1.8, 30.0)
+
+
+def test_decisions_against_counts_sign_and_margin():
+    rows = np.array([[0, 0, 2e-3, 1], [1, 0, 2e-3, -1], [2, 0, -5e-3, 1], [3, 0, 0.5e-3, -1], [4, 0, -3e-3, -1]])
+    assert decisions_against(rows, 1e-3) == (2, pytest.approx(5e-3))
+    assert decisions_against(rows[::-1], 1e-3) == (2, pytest.approx(5e-3))
+    assert decisions_against(rows, 1e-2) == (0, 0.0)
+    swapped = rows.copy()
+    swapped[:, 3] *= -1
+    assert decisions_against(swapped, 1e-3)[0] == 2
+
+
+@pytest.mark.parametrize("rows", [
+    np.zeros((3, 3)),
+    np.array([[0, 0, 2e-3, 0.5]]),
+    np.array([[0, 0, np.nan, 1]]),
+])
+def test_decisions_against_garbled(rows):
+    with pytest.raises(ValueError):
+        decisions_against(rows, 1e-3)

@@ -94,7 +94,14 @@ def read_wrdata(path, signals):
     x = data[:, 0]
     if not np.allclose(data[:, 0::2], x[:, None], rtol=1e-9, atol=0):
         raise ValueError(f"{path}: scale columns differ")
-    return x, [data[:, 2 * i + 1] for i in range(signals)]
+
+    # ngspice can write the time point of a breakpoint twice; the later row stands.
+    step = np.diff(x)
+    if np.any(step < 0):
+        raise ValueError(f"{path}: the scale goes backwards")
+    keep = np.append(step > 0, True)
+    data = data[keep]
+    return data[:, 0], [data[:, 2 * i + 1] for i in range(signals)]
 
 
 def _is_number(field):
@@ -139,6 +146,55 @@ def clock_bits(t, v, ts, first, last, supply):
         raise ValueError("first and last: need 0 <= first < last")
     cycles = np.arange(first, last)
     return bits_from_samples(sample_at(t, v, (cycles + 1) * ts - 5e-9), supply / 2)
+
+
+def rising_crossings(t, v, level):
+    """Times at which v rises through level, interpolated between time points."""
+    t = _array(t, "t")
+    v = _array(v, "v")
+    if v.shape != t.shape:
+        raise ValueError("t and v differ in length")
+    _increasing(t, "t")
+    level = _scalar(level, "level")
+    index = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+# DECISIONS
+
+def strobe_decisions(t, strobe, preamp, d, int2, supply, read_delay):
+    """One row a strobe: its time, int2 and the preamp's differential output there, and the decision.
+
+    A strobe is a rising crossing of the latch's evaluate node through half the supply. The
+    decision is d read read_delay later, high for +1.
+    """
+    t = _array(t, "t")
+    supply = _scalar(supply, "supply", positive=True)
+    read_delay = _scalar(read_delay, "read_delay", positive=True)
+    for name, values in (("preamp", preamp), ("d", d), ("int2", int2)):
+        if _array(values, name).shape != t.shape:
+            raise ValueError(f"t and {name} differ in length")
+    times = rising_crossings(t, strobe, supply / 2)
+    times = times[times + read_delay <= t[-1]]
+    if times.size == 0:
+        raise ValueError("strobe: no rising edge with a decision after it")
+    decisions = np.where(sample_at(t, d, times + read_delay) > supply / 2, 1, -1)
+    return np.column_stack((times, sample_at(t, int2, times), sample_at(t, preamp, times), decisions))
+
+
+def decisions_against(strobes, margin):
+    """Decisions whose sign differs from a preamp output larger than margin, and the largest such output."""
+    strobes = _array(strobes, "strobes", ndim=2)
+    if strobes.shape[1] != 4:
+        raise ValueError("strobes: expected time, int2, preamp and decision columns")
+    margin = _scalar(margin, "margin", positive=True)
+    preamp, decisions = strobes[:, 2], strobes[:, 3]
+    if not np.all(np.isin(decisions, (-1, 1))):
+        raise ValueError("strobes: decisions must be -1 or +1")
+    against = (np.abs(preamp) > margin) & (np.sign(preamp) != decisions)
+    largest = float(np.max(np.abs(preamp[against]))) if np.any(against) else 0.0
+    return int(np.count_nonzero(against)), largest
 
 
 # BITSTREAM MEAN
