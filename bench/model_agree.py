@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 from model.loop import lfsr_bits
 from model.modulator import Modulator
 from model.params import measure
+from bench.decisions import report
 from tools.agreement import agreement_pct, control_vector, dither_pwl
 from tools.figures import emit, read_values
 from tools.measure import bitstream_mean, clock_bits, read_wrdata
@@ -58,7 +59,7 @@ def write_deck(folder, xin, bits, header, netlist):
         ".end",
     ]
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in ("bs.txt", "values.txt", "ngspice.log"):
+    for stale in ("bs.txt", "strobe.txt", "values.txt", "ngspice.log"):
         (folder / stale).unlink(missing_ok=True)
     deck = folder / "agree.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -121,7 +122,8 @@ def read_circuit(folder):
         raise ValueError(f"{folder.name}: the deck's clock or window differs from the dither's")
     time_points, (bs, _, v2, _) = read_wrdata(folder / "bs.txt", SIGNALS)
     bits = clock_bits(time_points, bs, TS, SKIP, CLOCKS, values["supply_v"])
-    return values["vin_v"], bitstream_mean(bits), float(v2[0])
+    against = report(folder / "strobe.txt", folder / "strobes.txt", values["supply_v"], TS, f"_{folder.name}")
+    return values["vin_v"], bitstream_mean(bits), float(v2[0]), against
 
 
 # MODEL SIDE
@@ -153,8 +155,9 @@ def main():
     for path in (header, netlist):
         if not path.is_file():
             raise FileNotFoundError(f"missing {path}")
-    # MODEL_AGREE_WORKERS holds the runs to fewer at once on a shared machine
-    workers = int(os.environ.get("MODEL_AGREE_WORKERS", len(POINTS)))
+    # One circuit a core that this run may use; MODEL_AGREE_WORKERS holds it lower still
+    cores = len(os.sched_getaffinity(0))
+    workers = int(os.environ.get("MODEL_AGREE_WORKERS", min(len(POINTS), cores)))
     if not 1 <= workers <= len(POINTS):
         raise ValueError(f"MODEL_AGREE_WORKERS: 1 to {len(POINTS)}")
     start = time.monotonic()
@@ -175,9 +178,10 @@ def main():
     # left it, at G1's output. Bit n of the record is the decision at the falling clk edge n TS,
     # which acts in the phase 2 of the same clock, as the model's D[n] does on v1[n+1] and
     # v2[n+1]; bs lags d by half a clock only, so both windows are the same clocks.
-    model_means, circuit_means, shifts = {}, {}, []
+    model_means, circuit_means, shifts, against = {}, {}, [], 0
     for point in POINTS:
-        vin, circuit_means[point], v2 = read_circuit(folders[point])
+        vin, circuit_means[point], v2, point_against = read_circuit(folders[point])
+        against += point_against
         model_means[point] = model_mean(params, vin, dither, 0.0, v2)
         shifts.append(start_shift_counts(params, vin, dither, v2))
         print(f"{point}: vin {vin:g} V, int2 starts at {v2 * 1e3:.3f} mV, ngspice {walls[point]:.0f} s wall",
@@ -189,6 +193,7 @@ def main():
         emit(f"circuit_mean_{name}", circuit_means[name])
         emit(f"model_mean_{name}", model_means[name])
     emit("start_shift_counts", max(shifts))
+    emit("decisions_against_preamp", against)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"worst point {point}; {time.monotonic() - start:.0f} s wall, "
           f"{cpu.ru_utime + cpu.ru_stime:.0f} s CPU in the simulations", file=sys.stderr)

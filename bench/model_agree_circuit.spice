@@ -8,10 +8,13 @@
 .csparam vdiffc={vdiff}
 
 .control
+set num_threads=1
 save v(bs) v(dith) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n)
+save v(xdut.xcomp.evaluate) v(xdut.xcomp.outp) v(xdut.xcomp.outn) v(xdut.d)
 let tstop = ncycc*tsc
 tran 0.2n $&tstop 0 20n
 wrdata bs.txt v(bs) v(xdut.int1p)-v(xdut.int1n) v(xdut.int2p)-v(xdut.int2n) v(dith)
+wrdata strobe.txt v(xdut.xcomp.evaluate) v(xdut.xcomp.outp)-v(xdut.xcomp.outn) v(xdut.d) v(xdut.int2p)-v(xdut.int2n)
 let vin_v = vdiffc
 let ts_s = tsc
 let dvref_v = dvrefc

@@ -4,7 +4,9 @@ dsm modulator, DC input, whole circuit
 .csparam vdiffc={vdiff}
 
 .control
+set num_threads=1
 save v(bs) v(clk) v(xdut.int1p) v(xdut.int1n) i(vdd) i(vrefp) i(vrefn) i(vr1) i(vcf1)
+save v(xdut.xcomp.evaluate) v(xdut.xcomp.outp) v(xdut.xcomp.outn) v(xdut.d) v(xdut.int2p) v(xdut.int2n)
 op
 let r1 = 0.1/(-i(vr1))
 set r1 = $&r1
@@ -26,6 +28,7 @@ meas tran v1min min v1 from=$&t0 to=$&t1
 let swing = (v1max-v1min)*1e3
 echo "g1_in_pp_mv = $&swing"
 wrdata bs.txt v(bs)
+wrdata strobe.txt v(xdut.xcomp.evaluate) v(xdut.xcomp.outp)-v(xdut.xcomp.outn) v(xdut.d) v(xdut.int2p)-v(xdut.int2n)
 let r1_ohm = $r1
 let cf1_f = $cf1
 let vin_v = vdiffc

@@ -4,6 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from bench.decisions import report
 from tools.figures import read_values, emit
 from tools.measure import read_wrdata, clock_bits, bitstream_mean, ideal_mean, mean_error_pct
 
@@ -21,6 +22,9 @@ def main():
     emit("bs_mean", measured)
     emit("ideal_mean", ideal)
     emit("mean_error_pct", mean_error_pct(measured, ideal))
+
+    # DECISIONS AGAINST THE PREAMP
+    report(run / "strobe.txt", run / "strobes.txt", values["supply_v"], values["ts_s"])
 
 
 if __name__ == "__main__":

@@ -135,6 +135,22 @@ def write_record(folder, bits, ncyc=576, vin=0.15, v2_start=2e-3):
     (folder / "bs.txt").write_text("\n".join(rows) + "\n")
     (folder / "values.txt").write_text(
         f"vin_v = {vin}\nts_s = {TS!r}\nnskip = 64\nncyc = {ncyc}\nsupply_v = 1.8\n")
+    write_strobes(folder, bits)
+
+
+def write_strobes(folder, bits, against=()):
+    """Strobes at the falling clk edges n TS, the preamp at +-2 mV with the bit, except where listed."""
+    rows = [(0.0, 0.0, 0.0, 0.0, 0.0)]
+    for n, bit in enumerate(bits[1:], start=1):
+        level = 2e-3 if bit else -2e-3
+        if n in against:
+            level = -level
+        decided = 1.8 if bit else 0.0
+        for offset, strobe, d in ((-2e-9, 0.0, rows[-1][3]), (0.4e-9, 1.8, rows[-1][3]), (20e-9, 1.8, decided),
+                                  (60e-9, 0.0, decided)):
+            rows.append((n * TS + offset, strobe, level, d, level / 20))
+    text = "\n".join(" ".join(f"{row[0]:.12e} {value:.6e}" for value in row[1:]) for row in rows)
+    (folder / "strobe.txt").write_text(text + "\n")
 
 
 def test_read_circuit_known_mean(tmp_path):
@@ -142,10 +158,26 @@ def test_read_circuit_known_mean(tmp_path):
     bits[:64] = 1  # settling clocks, left out
     bits[64:64 + 384] = 1  # three quarters of the window high
     write_record(tmp_path, bits)
-    vin, mean, v2 = model_agree.read_circuit(tmp_path)
+    vin, mean, v2, against = model_agree.read_circuit(tmp_path)
     assert vin == 0.15
     assert mean == pytest.approx(0.5)
     assert v2 == pytest.approx(2e-3)
+    assert against == 0
+
+
+def test_read_circuit_counts_decisions_against(tmp_path):
+    bits = np.zeros(576, dtype=int)
+    bits[::3] = 1
+    write_record(tmp_path, bits)
+    write_strobes(tmp_path, bits, against=(5, 300))
+    assert model_agree.read_circuit(tmp_path)[3] == 2
+
+
+def test_read_circuit_missing_strobes(tmp_path):
+    write_record(tmp_path, np.ones(576, dtype=int))
+    (tmp_path / "strobe.txt").unlink()
+    with pytest.raises(ValueError):
+        model_agree.read_circuit(tmp_path)
 
 
 def test_read_circuit_window_differs(tmp_path):

@@ -183,6 +183,12 @@ def strobe_decisions(t, strobe, preamp, d, int2, supply, read_delay):
     return np.column_stack((times, sample_at(t, int2, times), sample_at(t, preamp, times), decisions))
 
 
+def read_strobes(path, supply, read_delay):
+    """Strobe rows from a wrdata file of evaluate, the preamp's differential output, d and int2."""
+    t, (strobe, preamp, d, int2) = read_wrdata(path, 4)
+    return strobe_decisions(t, strobe, preamp, d, int2, supply, read_delay)
+
+
 def decisions_against(strobes, margin):
     """Decisions whose sign differs from a preamp output larger than margin, and the largest such output."""
     strobes = _array(strobes, "strobes", ndim=2)
