@@ -3,6 +3,7 @@ dsm input noise, .noise with the switched capacitors replaced by their noiseless
 
 * SUPPLY, REFERENCES AND BIAS
 vdd vdd 0 {vdd}
+vbench vbd 0 {vdd}
 vrefp refp 0 {vcm+dvref/2}
 vrefn refn 0 {vcm-dvref/2}
 ibias vdd ibias 1u
@@ -24,13 +25,18 @@ vdb db 0 0
 
 * BLOCKS
 xbias ibias ig1 ipre vdd 0 bias
-rpre ipre 0 500k
 xrefsw p1 p1b p2 p2b d db test refp refn vinp vinn r1p r1n int1p int1n cf1a cf1b int2p int2n cf2a cf2b vdd 0 refsw
 xint1 int1p int1n cf1a cf1b 0 int1
 xcore r1p r1n int1p int1n g1p g1n ig1 t7 t6 t5 t4 t3 t2 t1 t0 test vdd 0 core
 xint2 g1p g1n int2p int2n cf2a cf2b 0 int2
-* Preamp gate load on int2, 10 pF differential (cin_pf of comparator_offset at tt)
-cpre int2p int2n 10p
+
+* COMPARATOR
+* Held in reset with clk high and no dither. The noise is read at the preamp outputs, which
+* the latch samples, so the preamp and its loads enter the input-referred figure.
+xcomp int2p int2n vbd 0 ipre dcomp dbcomp bscomp vdd 0 comparator
+cdcomp dcomp 0 50f
+cdbcomp dbcomp 0 50f
+cbscomp bscomp 0 20f
 
 * SWITCHED CAPACITOR EQUIVALENTS, noiseless
 rsc1 int1p int1n 300k noisy=0
@@ -42,6 +48,7 @@ rsc2 int2p int2n 6.6meg noisy=0
 .csparam tsc={ts}
 
 .control
+set num_threads=1
 alter vcf1 acmag = 1
 alter vcf2 acmag = 1
 alter vd acmag = 0
@@ -57,7 +64,7 @@ alter rsc2 resistance = $&rsc2
 alter vcf1 acmag = 0
 alter vcf2 acmag = 0
 alter vd acmag = 1
-noise v(int2p,int2n) vd dec 20 1 5k
+noise v(xcomp.outp,xcomp.outn) vd dec 20 1 5k
 setplot noise1
 wrdata inoise.txt inoise_spectrum
 .endc

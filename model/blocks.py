@@ -58,7 +58,7 @@ class Deck:
         return "\n".join(lines[:-1] + overrides + [".end"]) + "\n"
 
 
-COMPARATOR_PRINTS = ("threshold", "resolution", "at_window_edge")
+COMPARATOR_PRINTS = ("threshold_below", "threshold_above", "at_window_edge")
 
 
 def decks():
@@ -67,9 +67,8 @@ def decks():
         Deck("g1", "g1.sp", ("r1", "rl", "g1_small", "test_shift") + TRIM_NAMES),
         Deck("share", "share.sp", SHARE_NAMES),
         Deck("noise", "noise.sp", (), after=("filter",),
-             params={"cf1": lambda v: v["filter"]["cf1"], "cf2": lambda v: v["filter"]["cf2"],
-                     "comparator_cin": lambda v: v["filter"]["comparator_cin"]}),
-        # threshold at int2 for (p[n-1], p[n]) = (0, 0), (0, 1) and (1, 0)
+             params={"cf1": lambda v: v["filter"]["cf1"], "cf2": lambda v: v["filter"]["cf2"]}),
+        # threshold at int2 for (p[n-1], p[n]) = (0, 0), (0, 1) and (1, 0); window at int2
         Deck("offset", "comparator.sp", COMPARATOR_PRINTS,
              params={"previous": 0, "present": 0, "low": -1.5e-3, "high": 1.5e-3, "steps": 8}),
         Deck("rise", "comparator.sp", COMPARATOR_PRINTS,
@@ -199,6 +198,21 @@ def noise_fit(frequency, density, low=NOISE_LOW, high=NOISE_HIGH):
     return float(thermal), float(flicker), fitted / spectrum - 1
 
 
+def comparator_threshold(run):
+    """Threshold at int2 and its resolution from one search's closest decisions either side.
+
+    threshold_below and threshold_above are int2 at the strobe in the closest points decided
+    low and high.
+    """
+    if run["at_window_edge"] != 0:
+        raise BlockError("comparator threshold at the edge of its search window")
+    below = run["threshold_below"]
+    above = run["threshold_above"]
+    if not above > below:
+        raise BlockError(f"comparator: decided high at {above * 1e6:+.2f} uV but low at {below * 1e6:+.2f} uV at int2")
+    return (below + above) / 2, above - below
+
+
 def share_fit(decisions, levels, charges, dvref):
     """Effective Cf of one integrator from the charge a share delivers with its node held.
 
@@ -255,15 +269,20 @@ def parameters(raw, g1_transfer, input_noise, temp, dvref):
     """Model parameters from the decks' values (by deck name) and their two data files."""
 
     # comparator
+    threshold = {}
+    resolutions = []
     for name in ("offset", "rise", "fall"):
-        if raw[name]["at_window_edge"] != 0:
-            raise BlockError(f"comparator threshold for {name} at the edge of its search window")
-    comparator_offset = -raw["offset"]["threshold"]
-    dither = (raw["fall"]["threshold"] - raw["rise"]["threshold"]) / 2
+        try:
+            threshold[name], resolution = comparator_threshold(raw[name])
+        except BlockError as error:
+            raise BlockError(f"{name}: {error}") from None
+        resolutions.append(resolution)
+    comparator_offset = -threshold["offset"]
+    dither = (threshold["fall"] - threshold["rise"]) / 2
 
     # The model's dither steps the threshold by the same A either way about the offset.
-    resolution = max(raw[name]["resolution"] for name in ("offset", "rise", "fall"))
-    asymmetry = (raw["fall"]["threshold"] + raw["rise"]["threshold"]) / 2 - raw["offset"]["threshold"]
+    resolution = max(resolutions)
+    asymmetry = (threshold["fall"] + threshold["rise"]) / 2 - threshold["offset"]
     if abs(asymmetry) > DITHER_ASYMMETRY * abs(dither) + 2 * resolution:
         raise BlockError(f"comparator: the dither steps are off centre by {asymmetry * 1e6:+.1f} uV "
                          f"against A = {dither * 1e6:+.1f} uV")

@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.blocks import SHARE_NAMES, BlockError, g1_fit, measure_values, noise_fit, parameters, read_log, share_fit
+from model.blocks import (COMPARATOR_PRINTS, SHARE_NAMES, BlockError, comparator_threshold, g1_fit, measure_values,
+                          noise_fit, parameters, read_log, share_fit)
 from model.params import Params, params_from_values
 
 CASES = Path(__file__).parent / "cases"
@@ -283,7 +284,8 @@ def share_run(cf1, cf2, bump1=0.0, bump2=0.0):
 
 
 def runs(rise=0.5e-3, fall=-0.5e-3, offset=-20e-6, edge=0, share=None):
-    comparator = lambda threshold: {"threshold": threshold, "resolution": 1e-5, "at_window_edge": edge}
+    comparator = lambda threshold: {"threshold_below": threshold - 0.5e-5, "threshold_above": threshold + 0.5e-5,
+                                    "at_window_edge": edge}
     g1 = {name: VALUES[name] for name in ("r1", "rl", "test_shift")}
     g1.update({f"trim_weight_{bit}": VALUES[f"trim_weight_{bit}"] for bit in range(8)})
     g1["g1_small"] = 10.25
@@ -297,6 +299,43 @@ def runs(rise=0.5e-3, fall=-0.5e-3, offset=-20e-6, edge=0, share=None):
 
 def from_runs(raw):
     return parameters(raw, CASES / "model_g1_transfer.txt", CASES / "model_input_noise.txt", 27.0, 0.9)
+
+
+# COMPARATOR SEARCH
+
+def test_comparator_threshold_between_the_closest_decisions():
+    threshold, resolution = comparator_threshold({"threshold_below": -20e-6, "threshold_above": -8e-6,
+                                                  "at_window_edge": 0})
+    assert threshold == pytest.approx(-14e-6, abs=1e-12)
+    assert resolution == pytest.approx(12e-6, abs=1e-12)
+
+
+@pytest.mark.parametrize("below, above", [(8e-6, -4e-6), (5e-6, 5e-6)])
+def test_comparator_high_below_low_fails(below, above):
+    with pytest.raises(BlockError, match="decided high"):
+        comparator_threshold({"threshold_below": below, "threshold_above": above, "at_window_edge": 0})
+
+
+def test_comparator_log_from_the_deck(tmp_path):
+    (tmp_path / "run.log").write_text("strobe              =  1.172204e-05\nthreshold_below = 3.72449E-09\n"
+                                      "threshold_above = 1.1722E-05\nat_window_edge = 0\n")
+    threshold, resolution = comparator_threshold(read_log(tmp_path / "run.log", COMPARATOR_PRINTS))
+    assert threshold == pytest.approx(5.8628e-6, rel=1e-4)
+    assert resolution == pytest.approx(1.1718e-5, rel=1e-4)
+
+
+def test_comparator_log_missing_side_fails(tmp_path):
+    (tmp_path / "run.log").write_text("threshold_below = 3.72449E-09\nat_window_edge = 0\n")
+    with pytest.raises(BlockError, match="threshold_above"):
+        read_log(tmp_path / "run.log", COMPARATOR_PRINTS)
+
+
+@pytest.mark.parametrize("garbled", ["nan", "1.1722E-05x", "$&above"])
+def test_comparator_log_garbled_side_fails(tmp_path, garbled):
+    (tmp_path / "run.log").write_text(f"threshold_below = 3.72449E-09\nthreshold_above = {garbled}\n"
+                                      "at_window_edge = 0\n")
+    with pytest.raises(BlockError, match="threshold_above"):
+        read_log(tmp_path / "run.log", COMPARATOR_PRINTS)
 
 
 def test_comparator_signs():
@@ -365,6 +404,21 @@ def test_missing_share_run_fails():
 def test_search_at_window_edge_fails():
     with pytest.raises(BlockError, match="edge"):
         from_runs(runs(edge=1))
+
+
+def test_crossed_search_names_its_run():
+    raw = runs()
+    raw["rise"]["threshold_above"] = raw["rise"]["threshold_below"] - 1e-6
+    with pytest.raises(BlockError, match="rise: comparator: decided high"):
+        from_runs(raw)
+
+
+def test_resolution_is_the_widest_search():
+    raw = runs()
+    raw["fall"]["threshold_below"] -= 3e-5
+    values = from_runs(raw)
+    assert values["comparator_resolution"] == pytest.approx(4e-5, rel=1e-9)
+    assert values["dither"] == pytest.approx(-0.5e-3 - 0.75e-5, rel=1e-9)
 
 
 def test_poor_noise_fit_fails(tmp_path):

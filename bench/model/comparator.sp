@@ -1,23 +1,33 @@
-Comparator threshold at int2 for one pair of dither bits p[n-1], p[n]
+Comparator threshold at int2 for one pair of dither bits p[n-1], p[n], driven by G1 through int2
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
+.param vcm=0.9
 * previous and present (the dither bits p[n-1] and p[n]), and the search window low, high
-* and steps, are given by model/blocks.py.
+* and steps at int2, are given by model/blocks.py.
 
 * SUPPLIES AND BIAS
 vsupply vdd 0 {vdd}
 vblock vblock 0 {vdd}
-iref pgate 0 1u
-xbiasdiode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; pFET mirror as in the bias block
-xbiasout ipre pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+ibias vdd ibias 1u
+xbias ibias ig1 ipre vdd 0 bias
 
-* INPUT THROUGH G1 LOAD AND INT2
-vcm cm 0 {vdd-0.35}
-vdrivep drivep cm 0
-vdriven driven cm 0
-rg1p drivep g1p 70k ; G1 load, int2 adds 260 kohm
-rg1n driven g1n 70k
+* G1 INTO INT2, TRIM CODE 128
+* ip and in sit half of G1's input either side of vcm, and R1 carries no current. Each
+* search point sets G1's input for a DC int2 voltage from the gain read at the start.
+vcm cm 0 {vcm}
+vhalf ip cm dc 0
+ehalf in cm ip cm -1
+xcore ip in ip in g1p g1n ig1 t7 t6 t5 t4 t3 t2 t1 t0 test vdd 0 core
 xint2 g1p g1n inp inn 0 0 0 int2 ; Cf2 plates grounded
+v7 t7 0 {vdd}
+v6 t6 0 0
+v5 t5 0 0
+v4 t4 0 0
+v3 t3 0 0
+v2 t2 0 0
+v1 t1 0 0
+v0 t0 0 0
+vt test 0 0
 
 * CLOCK
 * Strobes at 20 ns and 264 ns see the same input; the second decision is read at 380 ns.
@@ -49,35 +59,53 @@ cbs bs 0 20f
 .csparam highc={high}
 .csparam stepsc={steps}
 .control
-save v(d) v(vdd)
+set num_threads=1
+save v(d) v(vdd) v(inp) v(inn)
 
 * Vectors made before the first analysis live in the const plot and outlast each run.
 let lo = lowc
 let hi = highc
+let below = lowc
+let above = highc
 let k = 0
+let base = 0
+let gain = 0
 let mid = 0
 let half = 0
-let nhalf = 0
 let dval = 0
 let vsup = 0
+let strobe = 0
 let edge = 0
 
+* G1 AT DC, INT2 AGAINST G1'S INPUT
+op
+let base = v(inp) - v(inn)
+alter vhalf dc = 50u
+op
+let gain = (v(inp) - v(inn) - base)/100u
+alter vhalf dc = 0
+
 * THRESHOLD SEARCH
+* The search runs on the DC int2 voltage. Each point reports int2 as the measured strobe
+* sees it, which carries the first strobe's kick through G1's RL and R2x. meas keeps about
+* seven digits, so it reads the difference, not the two sides near 1.35 V.
 * Keep the 0.2 ns step cap. At 0.5 ns a 1.25 mV input at (0, 1) was decided low at tt,
 * far above the 0.51 mV threshold.
 while k lt stepsc
   let mid = (lo + hi)/2
-  let half = mid/2
-  let nhalf = -half
-  alter vdrivep dc = $&half
-  alter vdriven dc = $&nhalf
+  let half = (mid - base)/gain/2
+  alter vhalf dc = $&half
   tran 0.2n 380n
+  let int2 = v(inp) - v(inn)
+  meas tran strobe find int2 at=264n
   let vsup = v(vdd)[0]
   let dval = v(d)[length(v(d)) - 1]
   if dval gt vsup/2
     let hi = mid
+    let above = strobe
   else
     let lo = mid
+    let below = strobe
   end
   let k = k + 1
 end
@@ -89,10 +117,8 @@ end
 if hi eq highc
   let edge = 1
 end
-let threshold = (lo + hi)/2
-let resolution = hi - lo
-echo "threshold = $&threshold"
-echo "resolution = $&resolution"
+echo "threshold_below = $&below"
+echo "threshold_above = $&above"
 echo "at_window_edge = $&edge"
 .endc
 .end

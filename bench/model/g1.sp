@@ -6,9 +6,9 @@ Core at the model's corner: R1, G1 transfer and output resistance, trim weights,
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
+vbench vbd 0 {vdd}
 ibias vdd ibias 1u
 xbias ibias ig1 ipre vdd 0 bias
-rpre ipre 0 100k ; preamp diode stand-in
 
 * INPUT
 * ip and in sit half the sweep either side of vcm; R1's outer ends follow them through vr1p and vr1n.
@@ -18,9 +18,10 @@ ehalf in cm ip cm -1
 vr1p r1p ip dc 0
 vr1n r1n in dc 0
 
-* CORE, LOADED BY INT2 AS IN THE MODULATOR
+* CORE, LOADED BY INT2 AND THE COMPARATOR AS IN THE MODULATOR
 xcore r1p r1n ip in g1p g1n ig1 t7 t6 t5 t4 t3 t2 t1 t0 test vdd 0 core
 xint2 g1p g1n int2p int2n 0 0 0 int2 ; Cf2 plates grounded
+xcomp int2p int2n vbd 0 ipre dcomp dbcomp bscomp vdd 0 comparator ; held in reset, clk high and no dither
 itestp g1p 0 dc 0
 itestn 0 g1n dc 0
 
@@ -36,6 +37,7 @@ v0 t0 0 0
 vt test 0 0
 
 .control
+set num_threads=1
 * Vectors made before the first analysis live in the const plot and outlast each run.
 let vsup = 0
 let base = 0

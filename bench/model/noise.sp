@@ -2,10 +2,11 @@ Input-referred noise at the model's corner, switched capacitors as their noisele
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
 .param fs=4.096meg ts={1/fs} vcm=0.9
-* cf1, cf2 and comparator_cin come from the loop filter deck.
+* cf1 and cf2 come from the loop filter deck.
 
 * SUPPLY, REFERENCES AND BIAS
 vsupply vdd 0 {vdd}
+vbench vbd 0 {vdd}
 vrefp refp 0 {vcm+dvref/2}
 vrefn refn 0 {vcm-dvref/2}
 ibias vdd ibias 1u
@@ -37,19 +38,26 @@ vt test 0 0
 
 * BLOCKS
 xbias ibias ig1 ipre vdd 0 bias
-rpre ipre 0 500k
 xrefsw p1 p1b p2 p2b d db test refp refn vinp vinn r1p r1n int1p int1n cf1a cf1b int2p int2n cf2a cf2b vdd 0 refsw
 xint1 int1p int1n cf1a cf1b 0 int1
 xcore r1p r1n int1p int1n g1p g1n ig1 t7 t6 t5 t4 t3 t2 t1 t0 test vdd 0 core
 xint2 g1p g1n int2p int2n cf2a cf2b 0 int2
-cpre int2p int2n {comparator_cin}
+
+* COMPARATOR
+* Held in reset with clk high and no dither. The noise is read at the preamp outputs, which
+* the latch samples, so the preamp and its loads enter the input-referred figure.
+xcomp int2p int2n vbd 0 ipre dcomp dbcomp bscomp vdd 0 comparator
+cdcomp dcomp 0 50f
+cdbcomp dbcomp 0 50f
+cbscomp bscomp 0 20f
 
 * SWITCHED CAPACITOR EQUIVALENTS, noiseless
 rsc1 int1p int1n {ts/cf1} noisy=0
 rsc2 int2p int2n {ts/cf2} noisy=0
 
 .control
-noise v(int2p,int2n) vd dec 20 1 5k
+set num_threads=1
+noise v(xcomp.outp,xcomp.outn) vd dec 20 1 5k
 setplot noise1
 wrdata input_noise.txt inoise_spectrum
 .endc

@@ -6,17 +6,24 @@ Feedback charge of each share at the model's corner: refsw and phases into Cf1 a
 .param span={(settle+clocks)*ts} edge=1n
 
 * At the default reltol the charge per share moved by up to 9% as the step cap changed. With
-* reltol 1e-5 and a 5 ns cap it stays within 0.1% of reltol 1e-6 at every corner.
+* reltol 1e-5 and a 5 ns cap each point stays within 0.11% of reltol 1e-6 at every corner, and
+* the fitted Cf1 and Cf2 within 0.02%.
 .option reltol=1e-5
 
 * SUPPLY AND REFERENCES
 vsupply vdd 0 {vdd}
+vbench vbd 0 {vdd}
 vrefp refp 0 {vcm+dvref/2}
 vrefn refn 0 {vcm-dvref/2}
 
 * CLOCK AND MODE
 * Phase 1 runs while clk is low, so the share of clock k falls in the second half of [k ts, (k+1) ts].
-vclk clk 0 pulse(0 {vdd} {ts/2} 1n 1n {ts/2-1n} {ts})
+* Two kit inverters on the bench supply drive clk.
+vclk ck0 0 pulse(0 {vdd} {ts/2} 1n 1n {ts/2-1n} {ts})
+xck1p ck1 ck0 vbd vbd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xck1n ck1 ck0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xck2p clk ck1 vbd vbd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xck2n clk ck1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vtest test 0 0
 vinp vinp 0 {vcm}
 vinn vinn 0 {vcm}
@@ -26,8 +33,14 @@ vinn vinn 0 {vcm}
 * into a span, in phase 1 and after the previous window has closed; each span has settle
 * clocks and then the measured ones. A single transient avoids a fresh operating point with D
 * flipped, where dynamic gmin stepping failed at ff_hot.
-vd d 0 pwl(0 {vdd} {2*span+0.3*ts-edge/2} {vdd} {2*span+0.3*ts+edge/2} 0)
-vdb db 0 pwl(0 0 {2*span+0.3*ts-edge/2} 0 {2*span+0.3*ts+edge/2} {vdd})
+* D passes two kit inverters on the bench supply and db a third.
+vd d0 0 pwl(0 {vdd} {2*span+0.3*ts-edge/2} {vdd} {2*span+0.3*ts+edge/2} 0)
+xd1p d1 d0 vbd vbd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1n d1 d0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd2p d d1 vbd vbd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2n d d1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd3p db d vbd vbd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd3n db d 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 vstep step 0 pwl(0 -1 {span+0.3*ts-edge/2} -1 {span+0.3*ts+edge/2} 1 {2*span+0.3*ts-edge/2} 1
 + {2*span+0.3*ts+edge/2} -1 {3*span+0.3*ts-edge/2} -1 {3*span+0.3*ts+edge/2} 1)
 
@@ -61,6 +74,7 @@ xint2 int2p int2n int2p int2n cf2a cf2b 0 int2
 .csparam clocksc={clocks}
 .csparam spanc={span}
 .control
+set num_threads=1
 * Vectors made before the first analysis live in the const plot and outlast each run.
 let decisions = vector(4)*0
 let levels1 = vector(4)*0
