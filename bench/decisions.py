@@ -9,10 +9,11 @@ READ_BEFORE_EDGE = 5e-9  # d is read this long before the rising clk edge that f
 
 def report(record, table, supply, ts, suffix=""):
     """Count the decisions taken against the preamp in one whole-circuit record and keep its strobe table."""
-    strobes = read_strobes(record, supply, ts / 2 - READ_BEFORE_EDGE)
+    strobes, extra = read_strobes(record, supply, ts, ts / 2 - READ_BEFORE_EDGE)
     np.savetxt(table, strobes, fmt="%.6e", header="time_s int2_v preamp_v decision")
     count, largest = decisions_against(strobes, MARGIN)
     emit(f"strobes{suffix}", len(strobes))
+    emit(f"extra_evaluations{suffix}", extra)
     emit(f"decisions_against_preamp{suffix}", count)
     emit(f"largest_against_mv{suffix}", largest, 1e3)
     return count

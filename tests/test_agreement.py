@@ -146,7 +146,7 @@ def write_strobes(folder, bits, against=()):
         if n in against:
             level = -level
         decided = 1.8 if bit else 0.0
-        for offset, strobe, d in ((-2e-9, 0.0, rows[-1][3]), (0.4e-9, 1.8, rows[-1][3]), (20e-9, 1.8, decided),
+        for offset, strobe, d in ((0.1e-9, 0.0, rows[-1][3]), (0.4e-9, 1.8, rows[-1][3]), (20e-9, 1.8, decided),
                                   (60e-9, 0.0, decided)):
             rows.append((n * TS + offset, strobe, level, d, level / 20))
     text = "\n".join(" ".join(f"{row[0]:.12e} {value:.6e}" for value in row[1:]) for row in rows)

@@ -348,11 +348,15 @@ def test_rising_crossings_interpolated():
 
 
 def strobe_record(preamp_levels, decisions, period=100.0):
-    """A strobe at 10 + k period, the preamp holding its level around it and d settling 20 later."""
+    """A strobe at 10 + k period, the preamp holding its level around it and d settling 20 later.
+
+    A second rising edge at 70 + k period stands for a glitch of the latch's early reset.
+    """
     t, strobe, preamp, d, int2 = [], [], [], [], []
     for k, (level, decision) in enumerate(zip(preamp_levels, decisions)):
         start = k * period
-        for offset, s, dd in ((0, 0, None), (9, 0, None), (11, 1.8, None), (30, 1.8, decision), (60, 0, decision)):
+        for offset, s, dd in ((0, 0, None), (9, 0, None), (11, 1.8, None), (30, 1.8, decision), (60, 0, decision),
+                              (65, 0, decision), (75, 1.8, decision), (80, 0, decision)):
             t.append(start + offset)
             strobe.append(s)
             preamp.append(level)
@@ -366,7 +370,8 @@ def strobe_record(preamp_levels, decisions, period=100.0):
 
 def test_strobe_decisions_rows():
     t, strobe, preamp, d, int2 = strobe_record([2e-3, -3e-3, 0.5e-3], [1, -1, -1])
-    rows = strobe_decisions(t, strobe, preamp, d, int2, 1.8, 30.0)
+    rows, extra = strobe_decisions(t, strobe, preamp, d, int2, 1.8, 100.0, 30.0)
+    assert extra == 3
     assert rows[:, 0].tolist() == pytest.approx([10.0, 110.0, 210.0])
     assert rows[:, 1].tolist() == pytest.approx([1e-4, -1.5e-4, 0.25e-4])
     assert rows[:, 2].tolist() == pytest.approx([2e-3, -3e-3, 0.5e-3])
@@ -376,15 +381,27 @@ def test_strobe_decisions_rows():
 def test_strobe_decisions_read_late_enough():
     # Read 5 after the strobe, d still holds the previous decision, so the first flip is missed.
     t, strobe, preamp, d, int2 = strobe_record([2e-3, -3e-3], [1, -1])
-    assert strobe_decisions(t, strobe, preamp, d, int2, 1.8, 5.0)[:, 3].tolist() == [1, 1]
+    assert strobe_decisions(t, strobe, preamp, d, int2, 1.8, 100.0, 5.0)[0][:, 3].tolist() == [1, 1]
+
+
+def test_strobe_decisions_period_picks_the_clock_edge():
+    # With the period halved the glitches at 70 and 170 fall late in clocks of their own, and
+    # with a period of 65 the glitch at 70 opens its clock and the strobe at 110 is extra.
+    t, strobe, preamp, d, int2 = strobe_record([2e-3, -3e-3], [1, -1])
+    rows, extra = strobe_decisions(t, strobe, preamp, d, int2, 1.8, 50.0, 5.0)
+    assert extra == 2
+    assert rows[:, 0].tolist() == pytest.approx([10.0, 110.0])
+    rows, extra = strobe_decisions(t, strobe, preamp, d, int2, 1.8, 65.0, 5.0)
+    assert extra == 2
+    assert rows[:, 0].tolist() == pytest.approx([10.0, 70.0])
 
 
 def test_strobe_decisions_no_strobe():
     t, strobe, preamp, d, int2 = strobe_record([2e-3], [1])
     with pytest.raises(ValueError):
-        strobe_decisions(t, np.zeros_like(strobe), preamp, d, int2, 1.8, 30.0)
+        strobe_decisions(t, np.zeros_like(strobe), preamp, d, int2, 1.8, 100.0, 30.0)
     with pytest.raises(ValueError):
-        strobe_decisions(t, strobe, preamp[:-1], d, int2, 1.8, 30.0)
+        strobe_decisions(t, strobe, preamp[:-1], d, int2, 1.8, 100.0, 30.0)
 
 
 def test_decisions_against_counts_sign_and_margin():

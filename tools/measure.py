@@ -163,30 +163,39 @@ def rising_crossings(t, v, level):
 
 # DECISIONS
 
-def strobe_decisions(t, strobe, preamp, d, int2, supply, read_delay):
-    """One row a strobe: its time, int2 and the preamp's differential output there, and the decision.
+def strobe_decisions(t, strobe, preamp, d, int2, supply, period, read_delay):
+    """One row a clock: the strobe's time, int2 and the preamp's differential output there, and the decision.
 
-    A strobe is a rising crossing of the latch's evaluate node through half the supply. The
-    decision is d read read_delay later, high for +1.
+    The strobe of clock k is the first rising crossing of the latch's evaluate node through half
+    the supply within a quarter period after k period. Any other crossing is an extra evaluation,
+    counted and returned beside the rows. The decision is d read read_delay after the strobe,
+    high for +1.
     """
     t = _array(t, "t")
     supply = _scalar(supply, "supply", positive=True)
+    period = _scalar(period, "period", positive=True)
     read_delay = _scalar(read_delay, "read_delay", positive=True)
     for name, values in (("preamp", preamp), ("d", d), ("int2", int2)):
         if _array(values, name).shape != t.shape:
             raise ValueError(f"t and {name} differ in length")
-    times = rising_crossings(t, strobe, supply / 2)
+    crossings = rising_crossings(t, strobe, supply / 2)
+    clocks = np.floor(crossings / period)
+    early = crossings - clocks * period < period / 4
+    first = early & np.append(True, clocks[1:] != clocks[:-1])
+    times = crossings[first]
     times = times[times + read_delay <= t[-1]]
     if times.size == 0:
         raise ValueError("strobe: no rising edge with a decision after it")
+    extra = int(np.count_nonzero(~first))
     decisions = np.where(sample_at(t, d, times + read_delay) > supply / 2, 1, -1)
-    return np.column_stack((times, sample_at(t, int2, times), sample_at(t, preamp, times), decisions))
+    rows = np.column_stack((times, sample_at(t, int2, times), sample_at(t, preamp, times), decisions))
+    return rows, extra
 
 
-def read_strobes(path, supply, read_delay):
-    """Strobe rows from a wrdata file of evaluate, the preamp's differential output, d and int2."""
+def read_strobes(path, supply, period, read_delay):
+    """Strobe rows and extra evaluations from a wrdata file of evaluate, the preamp's output, d and int2."""
     t, (strobe, preamp, d, int2) = read_wrdata(path, 4)
-    return strobe_decisions(t, strobe, preamp, d, int2, supply, read_delay)
+    return strobe_decisions(t, strobe, preamp, d, int2, supply, period, read_delay)
 
 
 def decisions_against(strobes, margin):
