@@ -3,15 +3,20 @@
 * Each integrator settles to a square wave of plus and minus half a share about its mean,
 * and the first share adds, so both start half a share low. int1's mean is vdiff/(1+k1),
 * and int2's is G1's Thevenin output at that mean over 1+k2, which moves with the input
-* and the trim code.
+* and the trim code. Short runs at the end then correct int1's start for the share's real
+* charge and the switches' charge, and the decks settle for $settle clocks.
 .param k1c=1 share1=0 k2c=1 share2=0 gzero=0 ggain=0 gcode=0 v2cm={vdd-0.45}
+.param fixzero=0 fixslope=0
 .param code={128*b7+64*b6+32*b5+16*b4+8*b3+4*b2+2*b1+b0}
 .param v1mean={vdiff/(1+k1c)}
-.param v1start={v1mean-share1/2}
+.param v1start={v1mean-share1/2-fixzero-fixslope*vdiff}
 .param v2start={(gzero+ggain*v1mean+gcode*(code-128))/(1+k2c)-share2/2}
+.csparam nshotc={nshot}
 .ic v(int1p)={vcm+v1start/2} v(int1n)={vcm-v1start/2} v(int2p)={v2cm+v2start/2} v(int2n)={v2cm-v2start/2}
 
 .control
+set num_threads=1
+
 * REPLICAS AT THE CORNER
 op
 let r1 = 0.1/(-i(vr1))
@@ -35,6 +40,8 @@ set share1 = $&share1
 set k2 = $&k2
 set share2 = $&share2
 set ratio = $&ratio
+let rate = 1/(2*$r1*c1) + cf1/(c1+cf1)/tsc
+set rate = $&rate
 alterparam k1c = $k1
 alterparam share1 = $share1
 alterparam k2c = $k2
@@ -75,4 +82,62 @@ alterparam gzero = $gzero
 alterparam v2cm = $cmlow
 reset
 echo "loop_start: k1 = $k1, share1 = $share1, k2 = $k2, share2 = $share2, G1 = $ggain, code step at G1 = $gcode"
+
+* SHOT TO INT1'S PERIODIC STATE
+* int1 decays to its periodic state at one rate, which the replicas give to 0.1%, so the drift
+* of its average between two windows of a short run gives its start error, which is taken out.
+* The windows begin 8 clocks in, because int1's common mode settles over the first clocks and
+* moves the differential average by up to 60 uV for two clock pairs.
+set settle = $&nsettlec
+if nshotc > 0
+  let ta = 8*tsc
+  let tm = (8+nshotc/2)*tsc
+  let tb = (8+nshotc)*tsc
+  let wa = (exp(-$rate*ta)-exp(-$rate*tm))/($rate*(tm-ta))
+  let wb = (exp(-$rate*tm)-exp(-$rate*tb))/($rate*(tb-tm))
+  set ta = $&ta
+  set tm = $&tm
+  set tb = $&tb
+  set wa = $&wa
+  set wb = $&wb
+  set vdiffstart = $&vdiffc
+  alterparam vdiff = -1m
+  reset
+  tran 0.5n $tb 0 20n
+  let v1 = v(int1p)-v(int1n)
+  meas tran v1lowa avg v1 from=$ta to=$tm
+  meas tran v1lowb avg v1 from=$tm to=$tb
+  let errlow = (v1lowa-v1lowb)/($wa - $wb)
+  let meanlow = v1lowb-errlow*$wb
+  set errlow = $&errlow
+  set meanlow = $&meanlow
+  alterparam vdiff = 1m
+  reset
+  tran 0.5n $tb 0 20n
+  let v1 = v(int1p)-v(int1n)
+  meas tran v1higha avg v1 from=$ta to=$tm
+  meas tran v1highb avg v1 from=$tm to=$tb
+  let errhigh = (v1higha-v1highb)/($wa - $wb)
+  let meanhigh = v1highb-errhigh*$wb
+  set errhigh = $&errhigh
+  set meanhigh = $&meanhigh
+  let fixzero = ($errlow + $errhigh)/2
+  let fixslope = ($errhigh - $errlow)/2e-3
+  set fixzero = $&fixzero
+  set fixslope = $&fixslope
+  echo "loop_start: int1 start error $errlow V at -1 mV and $errhigh V at 1 mV, mean $meanlow V and $meanhigh V"
+
+  * The two errors differ by a few uV in a clean run. A solver glitch in a window shows as a
+  * larger spread (84 uV at 85 C on one seed), and then int1 starts uncorrected and settles long.
+  let spread = abs($errhigh - $errlow)
+  if spread > 15e-6
+    set settle = 128
+    echo "loop_start: the drift runs disagree, int1 starts uncorrected and settles for 128 clocks"
+  else
+    alterparam fixzero = $fixzero
+    alterparam fixslope = $fixslope
+  end
+  alterparam vdiff = $vdiffstart
+  reset
+end
 .endc

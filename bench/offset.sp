@@ -1,5 +1,5 @@
 dsm offset, D alternating, mid trim code
-.param vdiff=-1m nsettle=128 navg=32
+.param vdiff=-1m nsettle=32 nshot=16 navg=32
 .include bench/offset_circuit.spice
 .include bench/trim_code.spice
 .include bench/loop_start.spice
@@ -7,9 +7,10 @@ dsm offset, D alternating, mid trim code
 .csparam nsettlec={nsettle} navgc={navg} vdiffc={vdiff}
 
 .control
-let t0 = nsettlec*tsc
-let tm = (nsettlec+navgc/2)*tsc
-let t1 = (nsettlec+navgc)*tsc
+set num_threads=1
+let t0 = $settle*tsc
+let tm = ($settle+navgc/2)*tsc
+let t1 = ($settle+navgc)*tsc
 set t0 = $&t0
 set tm = $&tm
 set t1 = $&t1

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from bench.trim.checks import Window
 from bench.trim.harness import COUNT, HALF, SETTLE, WINDOW, residual, with_offset
-from bench.trim.trim import code_params, header_at
+from bench.trim.trim import LOOP_SETTLE, code_params, header_at, nulls, pool_size, search_null
 from model.params import params_from_values
 
 VALUES = {"temp": 27, "r1": 100e3, "rl": 70e3, "r2x": 276e3, "c1": 122.7e-12, "cf1": 1.208e-12, "c2": 72e-12,
@@ -37,6 +37,58 @@ def test_code_params_bit_order():
     lines = code_params(0xA5).splitlines()
     assert lines[0] == "alterparam b0 = 1" and lines[1] == "alterparam b1 = 0"
     assert lines[5] == "alterparam b5 = 1" and lines[7] == "alterparam b7 = 1" and lines[6] == "alterparam b6 = 0"
+
+
+# NULL FROM THE DAC DECK
+
+def dac_found(offset, injected, k1=0.99, g1=10.4):
+    # G1 nulls where int1 = -offset; the switches' charge moves int1's mean by injected.
+    return {"g1": g1, "k1": k1, "gzero": g1 * offset, "settle_clocks": LOOP_SETTLE,
+            "mean_low": -1e-3 / (1 + k1) + injected, "mean_high": 1e-3 / (1 + k1) + injected}
+
+
+@pytest.mark.parametrize("offset", [250e-6, -400e-6])
+def test_nulls_without_switch_charge_agree(offset):
+    replicas, drift = nulls(dac_found(offset, 0.0))
+    assert replicas == pytest.approx(-offset * 1.99, rel=1e-9)
+    assert drift == pytest.approx(-offset * 1.99, rel=1e-9)
+
+
+@pytest.mark.parametrize("injected", [6e-6, -34e-6])
+def test_drift_null_sees_the_switch_charge(injected):
+    replicas, drift = nulls(dac_found(250e-6, injected))
+    assert replicas == pytest.approx(-250e-6 * 1.99, rel=1e-9)
+    assert drift - replicas == pytest.approx(-injected * 1.99, rel=1e-9)
+
+
+def test_search_takes_the_drift_null_unless_disturbed():
+    found = dac_found(250e-6, 20e-6)
+    replicas, drift = nulls(found)
+    assert search_null(found) == drift
+    found["settle_clocks"] = 128
+    assert search_null(found) == replicas
+
+
+def test_nulls_with_a_flat_int1_fail():
+    found = dac_found(250e-6, 0.0)
+    found["mean_high"] = found["mean_low"]
+    with pytest.raises(ValueError):
+        nulls(found)
+
+
+def test_nulls_missing_a_value_fail():
+    found = dac_found(250e-6, 0.0)
+    del found["gzero"]
+    with pytest.raises(KeyError):
+        nulls(found)
+
+
+# POOLS
+
+@pytest.mark.parametrize("cores, limit, size", [(1, 3, 1), (2, 3, 2), (8, 3, 3), (8, 2, 2), (2, 1, 1)])
+def test_pool_follows_the_cores(monkeypatch, cores, limit, size):
+    monkeypatch.setattr("os.sched_getaffinity", lambda pid: set(range(cores)))
+    assert pool_size(limit) == size
 
 
 # RESIDUAL

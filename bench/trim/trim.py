@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from bench.trim.run import simulate
+from model.blocks import JOBS, TRIM_NAMES
 from model.params import measure, params_from_values
 from tools.figures import emit, read_values
 from tools.measure import interpolate_null
@@ -18,9 +19,13 @@ from tools.trim_dac import settled_outputs
 
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
-MID_CODE = 128
 BITS = 8
+LOOP_SETTLE = 32  # clocks ahead of the window
+SHOT = 16  # clocks of int1's two drift windows in loop_start
 HALVES = ["ylow_first_v", "ylow_second_v", "yhigh_first_v", "yhigh_second_v"]
+XLOW = -1e-3  # V, the inputs of loop_start's drift runs
+XHIGH = 1e-3
+DAC_NAMES = ["g1", "k1", *[f"trim_weight_{bit}" for bit in range(BITS)], "test_shift", "gzero", "mean_low", "mean_high", "settle_clocks"]
 GTHEV = "(v(g1p)-v(g1n))*(1+$ratio) - $ratio*(v(int2p)-v(int2n))"
 
 
@@ -44,13 +49,14 @@ def deck(header, netlist, control):
     return f"""* trim
 .include {header}
 .include {netlist}
-.param vdiff=-1m nsettle=128 navg=32
+.param vdiff=-1m nsettle={LOOP_SETTLE} nshot={SHOT} navg=32
 .include {ROOT}/bench/offset_circuit.spice
 .include {ROOT}/bench/trim_code.spice
 .include {ROOT}/bench/loop_start.spice
 .csparam nsettlec={{nsettle}} navgc={{navg}} vdiffc={{vdiff}}
 
 .control
+set num_threads=1
 {control}
 .endc
 .end
@@ -59,9 +65,9 @@ def deck(header, netlist, control):
 
 def null_control(values):
     """The offset method: G1's Thevenin output averaged at -1 mV and +1 mV, each window in halves."""
-    return f"""let t0 = nsettlec*tsc
-let tm = (nsettlec+navgc/2)*tsc
-let t1 = (nsettlec+navgc)*tsc
+    return f"""let t0 = $settle*tsc
+let tm = ($settle+navgc/2)*tsc
+let t1 = ($settle+navgc)*tsc
 set t0 = $&t0
 set tm = $&tm
 set t1 = $&t1
@@ -89,7 +95,8 @@ print xlow_v xhigh_v ylow_first_v ylow_second_v yhigh_first_v yhigh_second_v > {
 
 
 def dac_control(values):
-    """G1's Thevenin output at t = 0, int1 held, at code 128, with each bit toggled and in test mode."""
+    """G1's Thevenin output at t = 0, int1 held, at code 128, with each bit toggled and in test mode,
+    and int1's mean from loop_start's drift runs at -1 mV and +1 mV."""
     lines = []
 
     def level(name, changes, restore):
@@ -107,9 +114,35 @@ def dac_control(values):
         sign = "-" if bit == 7 else ""
         lines.append(f"let trim_weight_{bit} = {sign}($gbit{bit} - $gmid)/$ggain")
     lines.append("let test_shift = ($gtest - $gmid)/$ggain")
-    names = ["g1", "k1", *[f"trim_weight_{bit}" for bit in range(BITS)], "test_shift"]
-    lines.append(f"print {' '.join(names)} > {values}")
+    lines.append("let gzero = $gzero")
+    lines.append("let mean_low = $meanlow")
+    lines.append("let mean_high = $meanhigh")
+    lines.append("let settle_clocks = $settle")
+    lines.append(f"print {' '.join(DAC_NAMES)} > {values}")
     return "\n".join(lines)
+
+
+def nulls(found):
+    """G1's null at the input in V, from G1's Thevenin output at t = 0 at code 128.
+
+    The first takes int1's mean as vdiff/(1+k1) from the replicas. The second takes it from
+    loop_start's drift runs, which also see the switches' charge.
+    """
+    at_int1 = -found["gzero"] / found["g1"]
+    replicas = at_int1 * (1 + found["k1"])
+    drift = interpolate_null(XLOW, found["mean_low"] - at_int1, XHIGH, found["mean_high"] - at_int1)
+    return replicas, drift
+
+
+def search_null(found):
+    """The null that the search starts from: the drift runs' unless loop_start found them disturbed."""
+    replicas, drift = nulls(found)
+    return drift if found["settle_clocks"] == LOOP_SETTLE else replicas
+
+
+def pool_size(limit):
+    """Workers for a pool of at most limit, one a core that this run may use."""
+    return max(1, min(limit, len(os.sched_getaffinity(0))))
 
 
 def ngspice(folder, name, text):
@@ -152,15 +185,19 @@ def main():
     blocks = folder / "blocks"
     blocks.mkdir(exist_ok=True)
     os.environ.update(SIGNOFF_HEADER=str(trim_header), SIGNOFF_TEMP=str(TRIM_TEMP), SIGNOFF_VDD=str(TRIM_VDD))
-    with ThreadPoolExecutor(3) as pool:
-        block_params = pool.submit(measure, blocks)
+    with ThreadPoolExecutor(pool_size(2)) as pool:
+        block_params = pool.submit(measure, blocks, max(1, pool_size(JOBS + 1) - 1))
         dac = pool.submit(ngspice, folder, "dac", deck(trim_header, netlist, dac_control(folder / "dac.values")))
-        null = pool.submit(offset, folder, "null", trim_header, netlist, MID_CODE)
-        block_params, _, (mid_offset, mid_settle) = block_params.result(), dac.result(), null.result()
+        block_params, _ = block_params.result(), dac.result()
 
-    found = read_values(folder / "dac.values", ["g1", "k1", *[f"trim_weight_{bit}" for bit in range(BITS)], "test_shift"])
+    # The search starts from the null of the drift runs, which sees the switches' charge that the
+    # replicas' null misses (12 uV at the input on seed 1 at tt), unless loop_start found the drift
+    # runs disturbed. The row's figures below keep the two transients of the offset method.
+    found = read_values(folder / "dac.values", DAC_NAMES)
+    null_replicas, _ = nulls(found)
+    mid_offset = -search_null(found)
     values = block_params.values()
-    values.update({name: value for name, value in found.items() if name != "k1"})
+    values.update({name: found[name] for name in ("g1", "test_shift", *TRIM_NAMES)})
     values["g1_offset"] = 0.0
     params = params_from_values(values)
     params = replace(params, g1_offset=mid_offset / (1 + params.k1))
@@ -168,6 +205,7 @@ def main():
     for name, value in params.values().items():
         emit(f"model_{name}", value)
     emit("untrimmed_uv", mid_offset, 1e6)
+    emit("untrimmed_replicas_uv", -null_replicas, 1e6)
 
     # SEARCH
     cases = folder / "cases.json"
@@ -184,11 +222,10 @@ def main():
 
     # CODE ON THE TRANSISTORS
     # At the row's own supply and temperature the code from 27 C is held, with no new search.
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(pool_size(2)) as pool:
         trimmed = pool.submit(offset, folder, "trimmed", trim_header, netlist, code)
         moved = None if at_trim_point else pool.submit(offset, folder, "moved", own_header, netlist, code)
         trimmed_uv, settle = trimmed.result()
-        settle = max(settle, mid_settle)
         emit("trimmed_uv", trimmed_uv, 1e6)
         if moved:
             moved_uv, moved_settle = moved.result()
