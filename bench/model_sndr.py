@@ -1,5 +1,6 @@
 import json
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -48,6 +49,8 @@ def main():
         print(f"{name} = {values[name]:.6g}")
     print(f"k1 = {params.k1:.6g}")
     print(f"k2 = {params.k2:.6g}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"{cpu.ru_utime + cpu.ru_stime:.0f} s CPU in the simulations", file=sys.stderr)
 
 
 if __name__ == "__main__":

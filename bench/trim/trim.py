@@ -1,6 +1,7 @@
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -233,6 +234,8 @@ def main():
             emit("drift_uv", moved_uv - trimmed_uv, 1e6)
             settle = max(settle, moved_settle)
     emit("settle_uv", settle, 1e6)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"{cpu.ru_utime + cpu.ru_stime:.0f} s CPU in the simulations", file=sys.stderr)
 
 
 if __name__ == "__main__":
