@@ -439,3 +439,260 @@ one value a clock at the -6 dBFS tone, which reads 57.6, 49.4 and 65.0 mVpp.
 The two are not the same quantity, because the continuous waveform carries
 each share's step and the switching edges. We have not compared them on one
 input, so the transistor figure is written here and not judged.
+
+Comparator, core and inverters in place of stand-ins
+----------------------------------------------------
+
+The noise bench and the model's block decks had ideal parts where a block of
+the macro belongs. They now carry the blocks:
+
+- ``bench/noise.sp`` and ``bench/model/noise.sp`` load int2 with the
+  comparator, held in reset with clk high and dith low and biased from the
+  bias block, in place of a 10 pF capacitor and a 500 kohm resistor on
+  ``ipre``. The noise is read at the preamp outputs, so the preamp and its
+  load resistors enter the input-referred figure.
+- ``bench/model/g1.sp`` loads int2 with the same held comparator in place of a
+  100 kohm resistor on ``ipre``.
+- ``bench/model/comparator.sp`` takes its 1 uA from the bias block, and int2
+  is driven by the core at trim code 128 with its int1 inputs on DC sources,
+  in place of a pFET mirror of its own and 70 kohm resistors from a fixed
+  common mode of vdd - 0.35 V. int2's common mode is now G1's, 1.35 V at tt.
+  The search still runs on the DC int2 voltage, from G1's gain read at the
+  start, and each point reports int2 as the measured strobe sees it. The deck
+  prints int2 at the closest points decided low and high, and
+  ``model/blocks.py`` takes the threshold midway and the resolution as their
+  difference. The first strobe's kick leaves under 1 uV at int2 at the
+  second.
+- ``bench/model/share.sp`` drives clk through two kit inverters and d and db
+  through two and three, on a bench supply. The held integrator sources still
+  measure the charge. Against reltol 1e-6 each charge stays within 0.11% at
+  tt, ss_cold and ff_hot (0.08% with the old ideal edges at ff_hot), and the
+  fitted Cf1 and Cf2 within 0.02%. Those corner checks are plain ngspice runs
+  of the deck with the corner's models, not signoff runs.
+
+Every figure below is from ``signoff sim`` at tt with no mismatch, on the
+extracted core and the other blocks' schematics. The noise bench runs at
+85 C and the model decks at 27 C. Before is the previous commit's decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+     - Run
+   * - ``noise_uvrms``, 1 Hz to 4 kHz
+     - 5.711 uVrms
+     - 5.753 uVrms
+     - ``noise``
+   * - Cf1, effective
+     - 1.22008 pF
+     - 1.22006 pF
+     - ``model_sndr``
+   * - Cf2, effective
+     - 77.929 fF
+     - 77.917 fF
+     - ``model_sndr``
+   * - G1 gain (fit and small signal)
+     - 10.214 and 10.259
+     - 10.214 and 10.259
+     - ``model_sndr``
+   * - RL
+     - 78.30 kohm
+     - 78.30 kohm
+     - ``model_sndr``
+   * - Comparator input capacitance
+     - 10.06 pF
+     - 10.06 pF
+     - ``model_sndr``
+   * - Comparator threshold at int2
+     - -5.9 uV
+     - +5.9 uV
+     - ``model_sndr``, 11.7 uV search step
+   * - Dither step A
+     - -0.503 mV
+     - -0.514 mV
+     - ``model_sndr``
+   * - Model input noise, 1 Hz to 4 kHz
+     - 5.036 uVrms
+     - 5.066 uVrms
+     - ``model_sndr``
+   * - SNDR, -6 dBFS
+     - 85.82 dB
+     - 85.48 dB
+     - ``model_sndr``, model
+   * - G1 input swing
+     - 57.6 mVpp
+     - 58.7 mVpp
+     - ``model_sndr``, model
+
+The noise bench moved by 0.74%. Read at int2 with the comparator in place
+(ngspice on the deck that signoff generated), it gives 5.711 uVrms as before,
+so the gate load was already right and the whole move is the preamp's own
+noise. The model's thermal and flicker terms
+rose by 1.2% and 1.4% for the same reason. G1, RL and the input capacitance
+did not move, because the comparator's gates carry no DC current and the
+filter deck already held the real comparator. The threshold moved by one
+search step, so it is still within 12 uV of zero, and A rose by 2.1%. The
+comparator decks now simulate the core as well, so ``model_sndr`` took 229
+CPU seconds against 164 and the noise bench 38.6 against 40.8, on a machine
+shared with other runs. No other corner was run through signoff.
+
+Loop-filter benches started at int1's periodic state
+----------------------------------------------------
+
+The offset, trim_dac and trim benches settled for 128 clocks ahead of their
+32-clock window. To see what the computed start missed, we ran 160 clocks from
+it at -1 mV and averaged int1 over each clock pair (schematic with the
+extracted core, no mismatch, run ``loop_exp1``). From the fifth
+clock pair on, int1 follows a single exponential within 0.2 uV rms, and its
+ratio per clock pair (0.962, 0.966 and 0.954 at tt, ss_cold and ff_hot) is
+within 0.001 of the one that the replicas give. Extrapolated to t = 0, the
+start was 41, 53 and 44 uV low at int1, which is 82, 120 and 77 uV at the
+input. Three things set it:
+
+- The start is half a share low, and the share was computed with the ac
+  value of Cf1. The charge of a real share is about 1% larger (k1 from the
+  drift runs is 1.2% above the replica value at tt), which leaves about
+  35 uV at int1.
+- The switches' charge moves int1's mean off vdiff/(1+k1) by 6.0, 33.8 and
+  2.0 uV at -1 mV. At ss_cold that is about 67 uV at the input, which is the
+  68 uV zero that trim_dac reads there. It is a circuit effect and not the
+  solver drift that we suspected.
+- While int1's common mode settles from 0.900 to 0.903 V in the first eight
+  clocks, its differential average departs by 6, 60 and 24 uV in the second
+  and third clock pairs and then returns. At ss_cold a step of 8 uV stays.
+
+``bench/loop_start.spice`` now ends with a shooting step. It runs 24 clocks
+from the computed start at -1 mV and at +1 mV, averages int1 over clocks 8
+to 16 and 16 to 24, and takes the start error that the drift between the two
+windows implies, at the replicas' rate, out of int1's start. The correction is
+linear in the input, so it also holds for the runs at zero input. The decks
+set its length with ``nshot`` (0 skips it). From the corrected start int1 is
+within 0.5, 2.5 and 2 uV of its periodic state at tt, ss_cold and ff_hot
+(run ``loop_exp2``), so the window now starts after 32 clocks. An
+offset run takes 176 clocks in place of 320, and a trim_dac run 368 in place
+of 800.
+
+The errors at the two inputs differ by 4 to 7 uV in every clean run we made.
+On seed 2 at 85 C and 1.89 V they differed by 84 uV, because int1's average
+jumps by 20 to 35 uV in single clock pairs there, with or without the
+correction. loop_start then leaves the start as computed and the deck settles
+for 128 clocks, as before. That run is unsettled either way (26.7 uV between
+the halves with the old start, run ``loop_exp6``).
+
+Readings moved by what the old start had left after 144 clocks, about
+2.4 uV at int1 (``signoff sim`` runs ``loop_before_offset``,
+``loop_after_offset``, ``loop_before_trim_dac`` and ``loop_after_trim_dac``,
+schematic with the extracted core). The offset of seeds 1 to 3 at tt moved by
++4.5 to +5.7 uV, and trim_dac's zero by +2.9 uV at tt and +7.3 uV at ss_cold.
+The largest difference of two half windows fell from 2.5 to 3.1 uV to 0.9 to
+1.2 uV on those seeds, and at the corners from 2.9 and 3.3 uV to 1.0 and
+1.6 uV at tt and ss_cold. The 20-seed rows were not run with the new start.
+
+ff_hot is the exception, at 2.87 uV against 2.00 uV, and its carry step moved
+from 64.6 to 77.0 uV. Two 192-clock runs at ff_hot at zero input, at codes 127
+and 128 (run ``loop_exp4``), show why. From the corrected start, int1's
+average wandered from -2.6 to +6.5 uV, and the two runs parted by 1.3 uV at
+int1 within 32 clocks, although int1 does not see the code. That is the
+solver's charge error at the benches' step control, which no start state
+removes. Steps and spans agree within 0.2 uV and 0.03 mV at every corner,
+but a null or a carry at ff_hot carries about 10 uV of it either way.
+
+The trim bench no longer runs the offset method at code 128 for the search's
+null. The dac deck's run of loop_start gives G1's Thevenin output at int1 = 0
+and int1's mean at -1 and +1 mV from the drift runs, and the null follows from
+them. On seeds 1 and 2 at tt this null is -52.1 and -724.6 uV against -49.7
+and -724.4 uV from the offset bench. The null that takes int1's mean as
+vdiff/(1+k1) reads -37.2 and -733.3 uV, because it misses the switches'
+charge. All four nulls lead the search to the same codes (129 and 137, run
+``loop_search``). With code 129, seed 1 reads a trimmed offset of 40.5 uV
+against 35.7 uV with the old start, the same 4.8 uV shift as the offset bench.
+
+We tried ``.options klu`` on the offset deck at tt (seed 1). It read the same
+offset within 0.001 uV and took 131.1 CPU seconds against 131.5 with the
+default solver, so it was not kept.
+
+Decisions taken by the solver
+-----------------------------
+
+The whole-circuit benches ran with trtol 14 and a 20 ns step cap. In a
+40-clock run of the modulator deck at tt (ngspice on the deck that signoff
+generated, one thread) 6 of 39 decisions went against the preamp's output at
+the strobe, by up to 14.7 mV, and only 12 time points fell in the 10 ns after
+each strobe, some of them 2 ns apart. The StrongARM regenerates with a time
+constant of about 0.6 ns at tt (0.4 ns at ff_hot, 0.8 ns at ss_cold, from the
+split times of its latch nodes against the preamp output), and a step longer
+than that flips the growing difference.
+
+The whole-circuit benches (``modulator``, ``full_scale`` and the circuits of
+``model_agree``) now carry idle pulse sources whose corners are breakpoints
+every 200 ps from 3 to 11 ns after each falling clk edge and every 400 ps on
+to 17 ns. Steps there are 20 to 100 ps and up to 200 ps in the late part,
+with no global cap. Each bench writes the latch's evaluate node, the preamp's
+differential output, d and int2, and ``bench/decisions.py`` keeps a table of
+one strobe a clock (``strobes.txt``) and prints the decisions taken against a
+preamp output above 1 mV, the largest such output, and the extra evaluations
+(rising edges of evaluate away from a strobe).
+
+- A first window that closed at 11 ns left a 3 ns step at ss_cold across the
+  end of the latch's regeneration and its SR stage. The full run had 7
+  decisions against outputs of up to 5.9 mV, on clocks whose latch was still
+  swinging at 11 ns. With 200 ps corners on to 17.4 ns the same run had none
+  (1643 CPU-s), and with the 400 ps corners from 11 ns that the benches keep
+  it had none either (1277 CPU-s); both are ``signoff sim`` at ss_cold.
+- The decisions that remain against an output above 1 mV are the
+  comparator's own. In each, the preamp output sits 1.0 to 1.4 mV from zero
+  at the strobe and moves by about 1.3 mV toward and through zero within
+  2 ns, resolved by 20 to 100 ps steps, and the latch follows where it ends
+  up. int2 stays within a microvolt meanwhile, so the move is the
+  StrongARM's kick on the preamp outputs, about 70% of a larger output (22 to
+  6 mV on one strobe at ff_hot) with a part that does not follow the
+  output's sign. It acts as a dynamic threshold of about 0.3 to 0.5 mV at the
+  preamp output, 20 to 30 uV at int2. This belongs to the comparator
+  redesign and is listed in ``signoff/pending`` under the three rows.
+- Three clocks of every whole-circuit run at every corner (5, 7 and 500 in
+  all of them) show a second rising edge of evaluate at the next rising clk
+  edge, up to 1.9 V high, where the other clocks stay under 20 mV. In each,
+  d did not change. The early-reset logic (evaluate is NOR of the buffered
+  clock and done) races there. Whether this is a real glitch or the solver's
+  is not settled; it is printed as ``extra_evaluations`` and left to the
+  comparator redesign.
+
+What moved on the fine runs, each a ``signoff sim`` run on the extracted core
+with the other blocks on the schematic, against the figures of the last CI
+run. The full_scale and model_agree figures come from runs whose window still
+closed at 11 ns, which covers the whole regeneration at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - ``function_typical`` (mean error, tt)
+     - 0.84 %FS (mean 0.16016)
+     - 1.23 %FS (mean 0.15625, two counts lower)
+   * - ``function_corners`` at ss_cold
+     - 0.13 %FS
+     - 0.13 %FS
+   * - ``power`` at tt
+     - 54.0 uW
+     - 56.2 uW
+   * - int1's swing in the modulator run at tt
+     - 89.1 mVpp
+     - 55.7 mVpp
+   * - ``full_scale_ff``
+     - 0.0 %FS (means 0.8125 and 0.4063)
+     - 0.78 %FS (means 0.8125 and 0.4023)
+   * - ``model_agreement`` at ff_hot
+     - 1.17 %FS
+     - 0.39 %FS
+
+The means moved by a count or two, inside the window's own scatter, but
+int1's swing fell by a third and the model now agrees with the circuit at
+ff_hot within one count at four of the five points: the wrong decisions had
+been adding a random walk that the model does not have. Power rose by 2.2 uW
+at tt because the supply current's spikes at each strobe are now resolved.
+The fine points cost CPU: a run at tt took 1262 CPU-s against 387 s, and at
+ss_cold 1277 CPU-s, two runs side by side on an otherwise quiet machine.

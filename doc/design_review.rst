@@ -151,3 +151,119 @@ run that covers it. A case that still fails is listed in ``signoff/pending``.
        row's supply and temperature.
      - ``offset_drift`` row: each run of the ``trim`` bench searches at 27 C
        and 1.8 V and prints the change at the row's point with that code
+
+After the model and trim build
+------------------------------
+
+The third reading found that the SNDR which signs off the modulator is not
+quite the SNDR of the circuit, and that CI no longer fits a two-core machine.
+The cases below were worked with short runs at tt on one thread. Findings 13,
+15, 16, 19 to 21 and 23 wait for the comparator, the drawn macro and the MASH
+mode; each of them stands in ``signoff/pending`` until its covering run exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The preamp answers an int2 step at the start of the share the wrong
+       way first (to -0.65 of its final value at 20 ns) and shows only 0.56 of
+       it at the strobe, while the model decides on int2 itself. With that
+       response in the model the -6 dBFS SNDR falls to 78.5 dB at tt and
+       74.5 dB on ff_hot's parameters.
+     - high
+     - Not built yet. The comparator is to be redesigned for at least 0.95 of
+       a share-time step at the strobe and at most 0.05 the wrong way, and the
+       model is to decide on the comparator's measured response.
+     - To come: rows ``step_seen`` and ``wrong_way`` at every corner,
+       ``model_decisions`` in ``model_agree``, and ``sndr``, ``sndr_stretch``
+       and ``g1_input_swing`` on that model
+   * - The whole-circuit benches let the solver take decisions. At trtol 14
+       with a 20 ns cap, 6 of 39 decisions in 40 clocks at tt went against a
+       preamp output of up to 14.7 mV, because the StrongARM regenerated
+       across steps of up to 2 ns.
+     - high
+     - Idle pulse sources put a breakpoint every 200 ps from 3 to 11 ns after
+       each falling clk edge, and every 400 ps on to 17 ns, in every
+       whole-circuit bench, so the solver steps 20 to 100 ps through each
+       regeneration without a global cap. The same 40 clocks then gave none.
+       Each bench writes the preamp output, int2 and the decision at every
+       strobe and prints the count against the preamp.
+     - Row ``decisions_against_preamp`` (``modulator``, every corner); the
+       same count printed by ``full_scale`` and ``model_agree``
+   * - The preamp's cascodes leave saturation at every strobe at ss, 85 C,
+       1.71 V with high R and C, which matches the 0.18 mV dither step listed
+       at that crossed corner.
+     - medium
+     - Not built yet. A lower-impedance preamp, or a cascode bias that follows
+       the output common mode, comes with the comparator redesign.
+     - To come: the comparator's margin printed at the crossed corners and its
+       dither step at every locked and crossed corner;
+       ``crossed_comparator_dither`` in ``signoff/pending`` until then
+   * - The trim DAC's reference mirrors see their drains follow the supply,
+       so the 127-to-128 step moves 4.1% over supply at tt and the crossed
+       step spread is 1.375 against the 1.28 of R and C alone.
+     - medium
+     - Not built yet. The mirrors get a cascode, or drains held at the
+       diodes' voltage, before the macro is drawn.
+     - To come: ``trim_dac`` at 1.71 and 1.89 V at each corner and
+       ``make crossed``
+   * - The offset, trim_dac, noise and trim benches loaded int2 with an ideal
+       10 pF and the preamp's bias branch with an ideal 500 kohm, and three
+       model decks used fixed ideal loads or ideal 1 ns edges.
+     - medium
+     - The comparator itself, held in reset with its bias from the bias block,
+       now loads int2 in those benches. The model's comparator deck is driven
+       by G1 through int2 and the share deck's clk, d and db pass kit
+       inverters. How far each figure moved is in the design notes.
+     - ``offset``, ``trim_dac``, ``noise`` and ``trim`` benches; the model's
+       block decks in ``model_sndr``, ``model_agree`` and ``trim``
+   * - CI does not fit a two-core machine: 512 to 530 CPU-minutes on 8 cores,
+       and 8,723 s when other simulations shared the machine.
+     - high
+     - The per-bench CPU table in the README, and the levers of the next
+       finding. The decisions above cost CPU of their own.
+     - The clean-clone run and its per-bench table in the README; ``ci_time``
+       in ``signoff/pending`` while the two-core bound is missed
+   * - Chopping the preamp at fs/2 would lock the shorted-input 1010 pattern
+       over about +-220 uV at the input.
+     - high
+     - Not built yet. No chopping at fs/2, and any chop period at least 16
+       clocks with whole periods in each half of every averaging window.
+     - To come: the sizing sweep with the raw offset chopped as built, a
+       cocotb case with those parameters, ``offset_trimmed``
+   * - Offset cancellation that switches charge on the preamp's gates every
+       clock makes them a switched capacitor on int2 (a leak of 0.41 to 0.81
+       for 0.15 pF), which raises the comparator's gain to the input.
+     - high
+     - Not built yet. The leak kappa = 2 R2 Cswitched / Ts stays at most 0.05
+       and is measured and carried by the model.
+     - To come: a clocked comparator deck reading the mean current from a
+       DC-biased int2; the search residual with the leak; ``offset_trimmed``
+   * - Storage at the preamp's outputs with the dither sinks ahead of it keeps
+       A (p[n+1] - p[n]) and part of the last decision, so the strobe would
+       see a second difference of p.
+     - medium
+     - Not built yet. The storage sees the current bit only, or the dither
+       enters after it, and the model's response comes from a clocked deck.
+     - To come: that deck with dith 0, 1, 0, 0, 1, 1; ``model_decisions``
+   * - The first levers do not close the CI budget: the whole-circuit runs
+       alone took 83 to 106 CPU-minutes, and ngspice ran two threads in the
+       project's plain decks.
+     - high
+     - One thread in every deck (signoff's own start-up file already set one
+       for the runs it starts), a shooting step that lets the loop-filter
+       benches settle in 32 clocks rather than 128, the trim search's null
+       from short runs and t = 0 levels rather than two 160-clock
+       transients, and thread pools sized from the cores that the run may
+       use. Each change is timed in the README. The fine points at the
+       strobe cost more than these levers save.
+     - The per-bench table and the clean-clone run in the README
+   * - One set of 2-1 MASH cancellation coefficients does not hold across
+       corners (the D2-to-D1 weight moves +22% at ss and +29% at ff).
+     - medium
+     - Not built yet. A coefficient set chosen per corner from k1.
+     - To come: a ``model_mash`` bench with the mode
