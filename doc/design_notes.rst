@@ -538,6 +538,19 @@ comparator decks now simulate the core as well, so ``model_sndr`` took 229
 CPU seconds against 164 and the noise bench 38.6 against 40.8, on a machine
 shared with other runs. No other corner was run through signoff.
 
+The offset and trim_dac benches (``bench/offset_circuit.spice``) load int2
+with the same held comparator, biased from the bias block, in place of an
+ideal 10 pF and a 500 kohm resistor on ``ipre``. Their figures at tt with no
+mismatch, from ``signoff sim`` before and after with the 128-clock settle:
+
+- offset 49.19 and 49.99 uV, settled to 1.97 and 1.81 uV;
+- trim step 88.83 and 88.79 uV, span 11.322 and 11.317 mV, carry 88.95 and
+  89.41 uV, zero 4.71 and 5.29 uV.
+
+The comparator adds about 100 transistors to a loop filter of about 180, and
+the runs took 233 against 133 CPU-s (offset) and 544 against 269 CPU-s
+(trim_dac) on a machine shared with other runs.
+
 Loop-filter benches started at int1's periodic state
 ----------------------------------------------------
 

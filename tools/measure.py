@@ -114,12 +114,17 @@ def _is_number(field):
 
 # SAMPLING
 
-def sample_at(t, v, times):
+def _waveform(t, v):
     t = _array(t, "t")
     v = _array(v, "v")
     if v.shape != t.shape:
         raise ValueError("t and v differ in length")
     _increasing(t, "t")
+    return t, v
+
+
+def sample_at(t, v, times):
+    t, v = _waveform(t, v)
     scalar = np.ndim(times) == 0
     times = _numeric(times, "times")
     if np.any(np.asarray(times) < t[0]) or np.any(np.asarray(times) > t[-1]):
@@ -150,11 +155,7 @@ def clock_bits(t, v, ts, first, last, supply):
 
 def rising_crossings(t, v, level):
     """Times at which v rises through level, interpolated between time points."""
-    t = _array(t, "t")
-    v = _array(v, "v")
-    if v.shape != t.shape:
-        raise ValueError("t and v differ in length")
-    _increasing(t, "t")
+    t, v = _waveform(t, v)
     level = _scalar(level, "level")
     index = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
     fraction = (level - v[index]) / (v[index + 1] - v[index])
