@@ -1,6 +1,7 @@
 dsm full scale against half scale, DC input, whole circuit
 .param xin=1 vdiff={xin*fullscale}
 .include bench/modulator_circuit.spice
+.include bench/strobe_steps.spice
 
 .control
 set num_threads=1

@@ -1,6 +1,7 @@
 dsm modulator, DC input, whole circuit
 .param vdiff={xin*fullscale}
 .include bench/modulator_circuit.spice
+.include bench/strobe_steps.spice
 .csparam vdiffc={vdiff}
 
 .control

@@ -37,6 +37,30 @@ xclock1p clock1 clockraw vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0
 xclock2n clk clock1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclock2p clk clock1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* STROBE BREAKPOINTS
+* Corners every 200 ps from 3 to 19 ns after each strobe keep the latch's regeneration in
+* steps of 20 to 100 ps; elsewhere a 5 ns cap does, in place of a 0.2 ns cap over the whole run.
+vbp0 bp0 0 pulse(0 1 23.5n 200p 200p 200p 244n)
+vbp1 bp1 0 pulse(0 1 24.3n 200p 200p 200p 244n)
+vbp2 bp2 0 pulse(0 1 25.1n 200p 200p 200p 244n)
+vbp3 bp3 0 pulse(0 1 25.9n 200p 200p 200p 244n)
+vbp4 bp4 0 pulse(0 1 26.7n 200p 200p 200p 244n)
+vbp5 bp5 0 pulse(0 1 27.5n 200p 200p 200p 244n)
+vbp6 bp6 0 pulse(0 1 28.3n 200p 200p 200p 244n)
+vbp7 bp7 0 pulse(0 1 29.1n 200p 200p 200p 244n)
+vbp8 bp8 0 pulse(0 1 29.9n 200p 200p 200p 244n)
+vbp9 bp9 0 pulse(0 1 30.7n 200p 200p 200p 244n)
+vbp10 bp10 0 pulse(0 1 31.5n 200p 200p 200p 244n)
+vbp11 bp11 0 pulse(0 1 32.3n 200p 200p 200p 244n)
+vbp12 bp12 0 pulse(0 1 33.1n 200p 200p 200p 244n)
+vbp13 bp13 0 pulse(0 1 33.9n 200p 200p 200p 244n)
+vbp14 bp14 0 pulse(0 1 34.7n 200p 200p 200p 244n)
+vbp15 bp15 0 pulse(0 1 35.5n 200p 200p 200p 244n)
+vbp16 bp16 0 pulse(0 1 36.3n 200p 200p 200p 244n)
+vbp17 bp17 0 pulse(0 1 37.1n 200p 200p 200p 244n)
+vbp18 bp18 0 pulse(0 1 37.9n 200p 200p 200p 244n)
+vbp19 bp19 0 pulse(0 1 38.7n 200p 200p 200p 244n)
+
 * DITHER
 * dith holds p[n-1] through the rising edge at 142 ns, where the previous-bit flop takes it,
 * and moves to p[n] 25 ns later, 97 ns ahead of the measured strobe.
@@ -89,13 +113,13 @@ alter vhalf dc = 0
 * The search runs on the DC int2 voltage. Each point reports int2 as the measured strobe
 * sees it, which carries the first strobe's kick through G1's RL and R2x. meas keeps about
 * seven digits, so it reads the difference, not the two sides near 1.35 V.
-* Keep the 0.2 ns step cap. At 0.5 ns a 1.25 mV input at (0, 1) was decided low at tt,
-* far above the 0.51 mV threshold.
+* A 0.5 ns cap alone decided a 1.25 mV input at (0, 1) low at tt, far above the 0.51 mV
+* threshold, so the strobes keep their breakpoints.
 while k lt stepsc
   let mid = (lo + hi)/2
   let half = (mid - base)/gain/2
   alter vhalf dc = $&half
-  tran 0.2n 380n
+  tran 0.2n 380n 0 5n
   let int2 = v(inp) - v(inn)
   meas tran strobe find int2 at=264n
   let vsup = v(vdd)[0]
