@@ -1,6 +1,6 @@
 * Loop filter with D alternating from the bench, for the offset and trim benches
 .param fs=4.096meg ts={1/fs} vcm=0.9
-* The preamp's gate capacitance at int2 enters the start state only (cin_pf of comparator_offset at tt).
+* cpre is the preamp's gate capacitance at int2 (cin_pf of comparator_offset at tt).
 .param cpre=10p
 
 * SUPPLY, REFERENCES AND BIAS
@@ -45,13 +45,11 @@ xint1 int1p int1n cf1a cf1b 0 int1
 xcore r1p r1n int1p int1n g1p g1n ig1 t7 t6 t5 t4 t3 t2 t1 t0 test vdd 0 core
 xint2 g1p g1n int2p int2n cf2a cf2b 0 int2
 
-* COMPARATOR AS INT2'S LOAD
-* Held in reset with clk high and no dither, because D comes from the bench. Its kick would
-* move int2 only, which the Thevenin average below does not see.
-xcomp int2p int2n vbd 0 ipre dcomp dbcomp bscomp vdd 0 comparator
-cdcomp dcomp 0 50f
-cdbcomp dbcomp 0 50f
-cbscomp bscomp 0 20f
+* PREAMP GATE LOAD AND BIAS BRANCH, not the comparator itself
+* The held comparator moved the offset at tt by 0.8 uV and the trim step by 0.05%, but cost
+* 40% more CPU in every offset, trim_dac and trim run, which CI's time limit cannot carry.
+cpre int2p int2n {cpre}
+rpre ipre 0 500k
 
 * STEP CONTROL
 * At the default reltol a 2 ns step cap moved the offset at tt by 73 uV from runs at reltol
