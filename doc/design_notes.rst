@@ -549,7 +549,13 @@ mismatch, from ``signoff sim`` before and after with the 128-clock settle:
 
 The comparator adds about 100 transistors to a loop filter of about 180, and
 the runs took 233 against 133 CPU-s (offset) and 544 against 269 CPU-s
-(trim_dac) on a machine shared with other runs.
+(trim_dac) on a machine shared with other runs. In the trim bench it cost
+436 CPU-s a run against 312 and 297 s without it (seeds 1 and 2 at 85 C and
+1.89 V, ``signoff sim``), and moved trimmed_uv from 40.68 and 36.27 uV to
+40.48 and 35.56 uV. A clean-clone CI run with the comparator in all three
+benches was on course for about 140 minutes on 8 cores, over CI's limit of
+120, so these three benches went back to the 10 pF and 500 kohm. This stands
+in ``signoff/pending`` as ``loop_filter_comparator_load``.
 
 Loop-filter benches started at int1's periodic state
 ----------------------------------------------------

@@ -193,7 +193,9 @@ mode; each of them stands in ``signoff/pending`` until its covering run exists.
        Each bench writes the preamp output, int2 and the decision at every
        strobe and prints the count against the preamp.
      - Row ``decisions_against_preamp`` (``modulator``, every corner); the
-       same count printed by ``full_scale`` and ``model_agree``
+       same count printed by ``full_scale``, and by ``model_agree``, whose
+       circuits keep the old step control for CI's time limit
+       (``model_agree_strobe_steps`` in ``signoff/pending``)
    * - The preamp's cascodes leave saturation at every strobe at ss, 85 C,
        1.71 V with high R and C, which matches the 0.18 mV dither step listed
        at that crossed corner.
@@ -216,11 +218,16 @@ mode; each of them stands in ``signoff/pending`` until its covering run exists.
        model decks used fixed ideal loads or ideal 1 ns edges.
      - medium
      - The comparator itself, held in reset with its bias from the bias block,
-       now loads int2 in those benches. The model's comparator deck is driven
-       by G1 through int2 and the share deck's clk, d and db pass kit
-       inverters. How far each figure moved is in the design notes.
-     - ``offset``, ``trim_dac``, ``noise`` and ``trim`` benches; the model's
-       block decks in ``model_sndr``, ``model_agree`` and ``trim``
+       now loads int2 in the noise bench and the model's decks. The model's
+       comparator deck is driven by G1 through int2, and the share deck's
+       clk, d and db pass kit inverters. In the offset, trim_dac and trim
+       benches the held comparator moved the figures by under 1 uV but cost
+       40% more CPU a run, which CI's time limit cannot carry, so they keep
+       the stand-in for now. How far each figure moved is in the design
+       notes.
+     - ``noise`` bench; the model's block decks in ``model_sndr``,
+       ``model_agree`` and ``trim``; ``loop_filter_comparator_load`` in
+       ``signoff/pending``
    * - CI does not fit a two-core machine: 512 to 530 CPU-minutes on 8 cores,
        and 8,723 s when other simulations shared the machine.
      - high

@@ -23,92 +23,113 @@ its idle patterns.
 
 ## Results
 
-Every figure comes from one clean-clone CI run (`bash .ci/run`), which gave
-SIGNOFF PASS on `signoff/dsm.toml` and on `signoff/core.toml`. The worst corner
-is shown. The core (R1, G1 and its trim DAC) is drawn, and every bench
-simulates its extracted netlist with the other blocks on the schematic with
-estimated wire loads. Model rows come from the Python model with every
-parameter measured by block decks at the same corner on that netlist. Items
-still open are listed in `signoff/pending`, which every run prints.
+The core (R1, G1 and its trim DAC) is drawn, and every bench simulates its
+extracted netlist with the other blocks on the schematic with estimated wire
+loads. Model rows come from the Python model with every parameter measured by
+block decks at the same corner on that netlist. Items still open are listed
+in `signoff/pending`, which every run prints. Only `SIGNOFF PASS` is signed
+off.
 
-| Row | Limit | Figure | Where, source | Status |
-|---|---|---|---|---|
-| function_typical | at most 2 %FS | 0.84 %FS | tt, quarter scale, transistors | met |
-| function_corners | at most 2 %FS | 0.84 %FS (0.13 ss_cold, 0.47 ff_hot) | tt, transistors | met |
-| power | at most 130 uW | 54.0 uW | tt, transistors | met |
-| offset_untrimmed_sigma | at most 2000 uV | 360 uV sigma | tt, 20 seeds, code 128, transistors | met |
-| offset_trimmed | within +-150 uV | -44.5 to +67.8 uV | tt, 10 seeds, trim bench, transistors | met |
-| offset_trimmed_tight (stretch) | within +-100 uV | -44.5 to +67.8 uV | as above | met |
-| offset_drift | at most 1000 uV | -81.3 to +234.3 uV | 10 seeds at 0 and 85 C, 1.71 and 1.89 V, code from 27 C | met |
-| trim_span | at least 10 mV | 10.10 mV (11.32 tt, 12.63 ss_cold) | ff_hot, 27 C, transistors | met |
-| trim_step | 60 to 100 uV | 79.3 to 99.0 uV (88.8 tt) | 27 C, transistors | met |
-| noise | at most 8 uVrms | 6.28 uVrms (5.71 tt, 5.17 ff_hot) | ss_cold, 85 C, .noise estimate | met |
-| sndr | at least 72 dB | 82.8 dB (85.8 tt, 86.7 ss_cold) | ff_hot, model | met |
-| sndr_stretch (stretch) | at least 80 dB | 82.8 dB | ff_hot, model | met |
-| g1_input_swing | at most 80 mVpp | 65.0 mVpp (57.6 tt, 49.4 ss_cold) | ff_hot, model | met |
-| model_agreement | at most 2 %FS | 1.17 %FS (0.78 tt, 0.39 ss_cold) | ff_hot, model against transistors | met |
-| trim_bench | 0 failed checks | 0 | cocotb around the model | met |
-| trim_reset | 0 unknown outputs | 0 | Icarus | met |
-| trim_routed | 0 violations | 0 | stock flow, sky130hd | met |
-| trim_setup | at least 0 ns | 17.03 ns | slow and fast Liberty, 5% derate | met |
-| trim_hold | at least 0 ns | 0.149 ns | as above | met |
-| full_scale_ff (project) | at most 2 %FS | 0.0 %FS (means 0.8125 and 0.4063) | ff_hot, transistors | met |
-| trim_carry (project) | above 0 uV | 70.5 to 109.0 uV | tt, 20 seeds, transistors | met |
-| offset_settled, trim_dac_settled, trim_dac_settled_seeds (project) | at most 5 uV | 4.60, 3.28 and 4.73 uV | tt seeds, every corner | met |
-| core (signoff/core.toml) | DRC, LVS, G1 gain at least 8 | DRC clean, LVS match, G1 8.21 (10.23 tt, 11.80 ss_cold) | extracted core | SIGNOFF PASS |
+The last clean-clone CI run that finished was the one of the model and trim
+build (SIGNOFF PASS on both configurations, 4344 s). The tree since then
+resolves every decision of the whole circuit at the strobe, and a clean-clone
+run of it was stopped after 57 minutes of the dsm configuration, on course for
+about 140 minutes, over CI's limit. The tree was then cut to fit (model_agree
+without the strobe breakpoints, the loop-filter benches without the held
+comparator, a cheaper comparator deck), and its own clean-clone run was not
+finished here. Each figure below names the run that gave it: "CI-stopped" is
+the stopped clean-clone run (commit 4119995), "sim" a `signoff sim` run of the
+final tree, and "CI-last" the last finished CI run, for rows whose benches did
+not change in a way that moves them.
 
-The planted faults are caught in the same run: `tests/faults/c1_plates_short.patch`
-(C1 placed with 23 unit plates a half in place of 33) makes `g1_input_swing`
-fail at two corners (103.95 mVpp at ff_hot), `tests/faults/trim_count_short.patch`
-(the search's decision one counted clock short) makes `trim_bench` report 37
-failed checks, `tests/faults/trim_msb_swapped.patch` (the trim MSB steered to
-the wrong side, in the schematic and the layout alike) makes `trim_span` fail,
-and `tests/faults/dac_bits_swapped.patch` (DAC bits 1 and 2 swapped in the
-layout) makes LVS of the core fail.
+| Row | Limit | Figure | Where | Run | Status |
+|---|---|---|---|---|---|
+| function_typical | at most 2 %FS | 1.23 %FS | tt, quarter scale | CI-stopped | met |
+| function_corners | at most 2 %FS | 1.23 %FS (0.13 ss_cold, 0.86 ff_hot) | tt | CI-stopped | met |
+| power | at most 130 uW | 56.2 uW | tt | CI-stopped | met |
+| decisions_against_preamp (project) | 0 | 1 at tt (1.21 mV), 1 at ff_hot (1.08 mV), 0 at ss_cold | quarter scale | CI-stopped | pending, the comparator's own |
+| offset_untrimmed_sigma | at most 2000 uV | 360 uV sigma | tt, 20 seeds, code 128 | CI-stopped, held comparator as load | met |
+| offset_settled (project) | at most 5 uV | 1.59 uV | tt, 20 seeds | CI-stopped, held comparator as load | met |
+| offset_trimmed | within +-150 uV | -19.0 to +52.4 uV | tt, 10 seeds | CI-stopped, held comparator as load | met |
+| offset_trimmed_tight (stretch) | within +-100 uV | -19.0 to +52.4 uV | as above | CI-stopped | met |
+| offset_drift | at most 1000 uV | -57.6 to +56.4 uV over 21 of 40 points | 0 C at 1.71 and 1.89 V, 85 C at 1.71 V | CI-stopped | met where run |
+| trim_span | at least 10 mV | 10.11 mV (11.34 tt, 12.63 ss_cold) | ff_hot, 27 C | sim | met |
+| trim_step | 60 to 100 uV | 79.3 to 99.1 uV (88.96 tt) | 27 C | sim | met |
+| trim_dac_settled (project) | at most 5 uV | 3.15 uV | ff_hot, 27 C | sim | met |
+| noise | at most 8 uVrms | 5.75 uVrms at tt (6.28 ss_cold in CI-last, before the preamp's noise was read) | 85 C, .noise estimate | sim | met |
+| sndr | at least 72 dB | 85.48 dB tt, 85.90 dB ss_cold (82.8 ff_hot in CI-last) | -6 dBFS, model | sim | met |
+| sndr_stretch (stretch) | at least 80 dB | as above | model | sim | met |
+| g1_input_swing | at most 80 mVpp | 58.7 tt, 50.5 ss_cold (65.0 ff_hot in CI-last) | model | sim | met |
+| model_agreement | at most 2 %FS | 1.17 %FS (CI-last, same step control) | ff_hot | CI-last | met |
+| full_scale_ff (project) | at most 2 %FS | 0.78 %FS (means 0.8125 and 0.4023) | ff_hot, strobe window to 11 ns | sim | met |
+| trim_bench, trim_reset, trim_routed, trim_setup, trim_hold | as before | 0, 0, 0, 17.03 ns, 0.149 ns | RTL and flow, unchanged | CI-last | met |
+| core (signoff/core.toml) | DRC, LVS, G1 gain at least 8 | SIGNOFF PASS, G1 8.21 (10.23 tt) | extracted core | CI-stopped | SIGNOFF PASS |
 
-Still open in `signoff/pending`, with their figures: the comparator's offset
-against the trimmed-offset budget (0.116 mV sigma at int2 against 0.075 mV),
-two crossed-corner cases (the trim window, and the comparator's dither step at
-ss, 85 C and high R), and CI's run time.
-
-The trim search is 306 cells after routing (3786 um2 at 44% utilisation); its
-flow takes about 2.5 minutes. The trim bench's runs print the model's residual
-beside the transistors' trimmed offset: on seeds 1 to 3 they read 29.8, 27.2
-and 29.9 uV (model) against 35.6, 29.2 and 14.2 uV (transistors).
+The planted faults are unchanged: `tests/faults/c1_plates_short.patch`
+(C1 with 23 unit plates a half in place of 33) makes `g1_input_swing` fail,
+`tests/faults/trim_count_short.patch` makes `trim_bench` report failed
+checks, `tests/faults/trim_msb_swapped.patch` makes `trim_span` fail, and
+`tests/faults/dac_bits_swapped.patch` makes LVS of the core fail. The core's
+fault was caught in the stopped run; the other three were not reached there.
 
 ### Run times
 
-The transient benches run with a 20 ns step cap and a raised trtol. At the
-default reltol the old 2 ns cap made many short steps that added error: the
-offset at tt read 125 uV against 52 uV from runs at reltol 1e-4, and the new
-setting reads 54 uV. Times below are from runs at tt on the schematic of the
-first build, on a machine shared with other runs. All are `signoff sim` runs
-except the modulator's after row, which is ngspice on the deck that signoff
-generated, with the one change.
+Every ngspice run that `signoff` starts already ran one thread: its start-up
+file sets `num_threads=1`, and the modulator bench at tt ran at 100% of one
+core (387 CPU-s in 388 s). The project's decks now set it too, so plain
+ngspice runs match. In a plain run two threads had cost 37.1 CPU-s for 40
+clocks of the whole circuit against 29.4 s with one, with the same decisions.
 
-| Bench | Before, CPU s | After, CPU s | Gain | Figures before and after |
+The changes below were timed with `/usr/bin/time` on runs at tt with no
+mismatch unless a seed is named, on the extracted core with the other blocks
+on the schematic. The machine was shared with other runs, so only runs made
+side by side compare well.
+
+| Change | Bench | Before, CPU s | After, CPU s | Figures before and after |
 |---|---|---|---|---|
-| modulator | 1101 | 391 | 2.8 | mean error 0.80 and 0.80 %FS, power 52.1 and 51.5 uW |
-| offset | 202 | 70 | 2.9 | offset 125.1 and 54.0 uV (52.0 uV at reltol 1e-4) |
-| trim_dac | 487 | 188 | 2.6 | step 90.1 and 88.1 uV, span 11.44 and 11.24 mV |
+| Comparator held in reset as int2's load in place of 10 pF and 500 kohm | offset | 133 | 233 | offset 49.19 and 49.99 uV |
+| The same | trim_dac | 269 | 544 | step 88.83 and 88.79 uV, span 11.322 and 11.317 mV |
+| The same, and G1 driving the model's comparator deck | model_sndr | 164 | 229 | SNDR 85.82 and 85.48 dB |
+| Shooting step at the start, settle 128 to 32 clocks (both decks side by side) | offset, seed 1 | 189.0 | 116.3 | offset -54.46 and -49.69 uV, settle 2.47 and 0.86 uV |
+| The same | trim_dac | 469.6 | 246.6 | step 88.79 and 88.96 uV, span 11.32 and 11.34 mV, settle 2.94 and 0.99 uV |
+| The same, three corners | trim_dac | 1480 | 868 | step 99.04 and 99.08 uV at ss_cold, span 10.11 and 10.12 mV at ff_hot |
+| Search null from the drift runs and t = 0 levels, pools sized from the cores | trim, seed 1 at 85 C and 1.89 V | 860 | 569 | code 129 and 129, trimmed 35.66 and 40.48 uV, drift 21.39 and 18.02 uV |
+| KLU in place of Sparse 1.3 | offset | 131.5 | 131.1 | offset within 0.001 uV; not kept |
+| The same | whole circuit, 40 clocks with fine points | 61.8 | 66.9 | same decisions; not kept |
+| Breakpoints at each strobe (200 ps to 11 ns, 400 ps to 17 ns) | modulator | 387 | 1262 | mean error 0.84 and 1.23 %FS; 6 of 39 decisions against the preamp in 40 clocks, then 1 of 575 (1.21 mV, the comparator's own) |
+| The same | modulator, ss_cold | | 1277 | mean error 0.13 and 0.13 %FS, no decision against the preamp |
 
-The offset and trim_dac benches settle for 128 clocks, not 96. With 48 the
-halves of the window differed by 7 uV at the input, and with 96 the first CI
-run on these settings failed the 5 uV bound at ss_cold by 0.08 uV. With 128
-the worst half difference at ss_cold is 3.2 uV, so both benches run about 2.3
-and 2.1 times faster than before rather than 2.9 and 2.6 times.
-On the rescaled loop with the extracted core, one whole-circuit run at tt took
-457 s (0.84 %FS, 54.0 uW) and the full_scale bench's two runs at ff_hot took
-800 s, both with other runs sharing the machine.
-The clean-clone CI run (`bash .ci/run`, 8 cores) took 4344 s of wall time and
-512 CPU-minutes, with the three planted faults' reruns, against 2095 s and 212
-CPU-minutes before the model and trim benches. That is over the 30 minutes and
-the 180 CPU-minutes aimed at, and under the 120-minute limit. The trim bench
-takes most of the new time: 50 runs (10 seeds at 27 C and 10 seeds at each of
-four supply and temperature points) of 4 to 5 CPU-minutes each (15 runs took 77.5 CPU-minutes in
-a `signoff sim` run), most of it in three offset runs of the loop filter.
-model_agree runs five whole circuits at each corner, each 170 to 250 s at one
-thread when three ran at once outside CI.
+### CI time by bench
+
+Every `signoff` run is single-threaded ngspice, so the CPU of a bench is close
+to the sum of its runs' wall times on a machine that is not oversubscribed.
+The table takes each bench's CPU seconds a run from the runs above and from
+the stopped clean-clone run, times the runs that the configuration asks for.
+It is an estimate, not a profile of one finished run.
+
+| Bench | Runs | CPU s a run | CPU-minutes |
+|---|---|---|---|
+| trim | 50 (10 at 27 C, 40 at the drift points) | about 220 and 300 | 240 |
+| trim_dac | 23, and 3 more for the trim_span fault | about 150 | 65 |
+| modulator | 3, with the strobe breakpoints | about 1270 | 64 |
+| full_scale | 1, two transients with the strobe breakpoints | about 2500 | 42 |
+| model_agree | 3, each with its block decks and five circuits | about 2200 | 110 |
+| offset | 20 | about 90 | 30 |
+| model_sndr | 3, and 3 more for the c1_plates_short fault | about 190 | 19 |
+| noise, trim_bench, trim_reset, trim_flow, trim_bench fault | | | 12 |
+| pytest, layout, signoff/core.toml | | | 8 |
+| Sum | | | about 600 |
+
+The stopped clean-clone run kept 7.7 cores busy, so 600 CPU-minutes would
+take about 85 minutes on 8 cores, and about 300 on two. The target of 150
+CPU-minutes is missed, and so is the two-core bound of 100 minutes (`ci_time`
+in `signoff/pending`). Three changes were made and timed for it: one thread in
+every deck, the shooting start with a 32-clock settle, and the search's null
+from short runs; together they took the loop-filter benches down by 1.3 to
+1.9 times. The strobe breakpoints took the whole-circuit runs up by 3.3 times,
+and the whole-circuit runs of the modulator and full_scale benches alone are
+over 100 CPU-minutes. A two-core machine needs fewer whole-circuit clocks or a
+cheaper comparator to simulate.
 
 ## Getting started
 
