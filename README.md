@@ -53,9 +53,10 @@ not change in a way that moves them.
 | offset_trimmed | within +-150 uV | -19.0 to +52.4 uV | tt, 10 seeds | CI-stopped, held comparator as load | met |
 | offset_trimmed_tight (stretch) | within +-100 uV | -19.0 to +52.4 uV | as above | CI-stopped | met |
 | offset_drift | at most 1000 uV | -57.6 to +56.4 uV over 21 of 40 points | 0 C at 1.71 and 1.89 V, 85 C at 1.71 V | CI-stopped | met where run |
-| trim_span | at least 10 mV | 10.11 mV (11.34 tt, 12.63 ss_cold) | ff_hot, 27 C | sim | met |
-| trim_step | 60 to 100 uV | 79.3 to 99.1 uV (88.96 tt) | 27 C | sim | met |
-| trim_dac_settled (project) | at most 5 uV | 3.15 uV | ff_hot, 27 C | sim | met |
+| trim_span | at least 10 mV | 10.11 mV (11.33 tt, 12.63 ss_cold) | ff_hot, 27 C | sim | met |
+| trim_step | 60 to 100 uV | 79.3 to 99.1 uV (88.86 tt) | 27 C | sim | met |
+| trim_carry (project) | above 0 uV | 70.5 to 109.8 uV | tt, 20 seeds | sim | met |
+| trim_dac_settled, trim_dac_settled_seeds (project) | at most 5 uV | 3.15 uV at ff_hot, 1.30 uV over 20 seeds | 27 C | sim | met |
 | noise | at most 8 uVrms | 5.75 uVrms at tt (6.28 ss_cold in CI-last, before the preamp's noise was read) | 85 C, .noise estimate | sim | met |
 | sndr | at least 72 dB | 85.48 dB tt, 85.90 dB ss_cold (82.8 ff_hot in CI-last) | -6 dBFS, model | sim | met |
 | sndr_stretch (stretch) | at least 80 dB | as above | model | sim | met |
@@ -98,6 +99,9 @@ side by side compare well.
 | The same | whole circuit, 40 clocks with fine points | 61.8 | 66.9 | same decisions; not kept |
 | Breakpoints at each strobe (200 ps to 11 ns, 400 ps to 17 ns) | modulator | 387 | 1262 | mean error 0.84 and 1.23 %FS; 6 of 39 decisions against the preamp in 40 clocks, then 1 of 575 (1.21 mV, the comparator's own) |
 | The same | modulator, ss_cold | | 1277 | mean error 0.13 and 0.13 %FS, no decision against the preamp |
+| Breakpoints in the model's comparator deck in place of a 0.2 ns cap | model_sndr, tt and ss_cold (CPU of its simulations) | 213 and 196 | 141 and 141 | the same thresholds within 0.005 uV and dither steps within 0.02 uV, the same SNDR |
+| Held comparator taken out of the loop-filter benches again | trim, seeds 1 and 2 at 85 C and 1.89 V | 436 | 312 and 297 | trimmed 40.48 and 40.68 uV, drift 18.02 and 18.06 uV on seed 1 |
+| Strobe breakpoints left out of model_agree's circuits | model_agree, one circuit | about 1300 | about 400 | agreement 0.39 %FS with them at ff_hot, 1.17 %FS without (CI-last) |
 
 ### CI time by bench
 
@@ -110,7 +114,7 @@ It is an estimate, not a profile of one finished run.
 | Bench | Runs | CPU s a run | CPU-minutes |
 |---|---|---|---|
 | trim | 50 (10 at 27 C, 40 at the drift points) | about 220 and 300 | 240 |
-| trim_dac | 23, and 3 more for the trim_span fault | about 150 | 65 |
+| trim_dac | 23, and 3 more for the trim_span fault | 103 at tt, about 150 at ss_cold and ff_hot | 47 |
 | modulator | 3, with the strobe breakpoints | about 1270 | 64 |
 | full_scale | 1, two transients with the strobe breakpoints | about 2500 | 42 |
 | model_agree | 3, each with its block decks and five circuits | about 2200 | 110 |
@@ -118,10 +122,10 @@ It is an estimate, not a profile of one finished run.
 | model_sndr | 3, and 3 more for the c1_plates_short fault | about 190 | 19 |
 | noise, trim_bench, trim_reset, trim_flow, trim_bench fault | | | 12 |
 | pytest, layout, signoff/core.toml | | | 8 |
-| Sum | | | about 600 |
+| Sum | | | about 575 |
 
-The stopped clean-clone run kept 7.7 cores busy, so 600 CPU-minutes would
-take about 85 minutes on 8 cores, and about 300 on two. The target of 150
+The stopped clean-clone run kept 7.7 cores busy, so 575 CPU-minutes would
+take about 85 minutes on 8 cores, and about 290 on two. The target of 150
 CPU-minutes is missed, and so is the two-core bound of 100 minutes (`ci_time`
 in `signoff/pending`). Three changes were made and timed for it: one thread in
 every deck, the shooting start with a 32-clock settle, and the search's null
