@@ -134,7 +134,7 @@ worst corner of tt, ss_cold (ss, 1.71 V, 0 C, high R and C) and ff_hot (ff,
      - model, ff_hot
    * - Mean error at quarter-scale DC against R1 and Cf1
      - at most 2 %FS
-     - 0.84 %FS
+     - 1.23 %FS
      - extracted, tt
    * - Model mean against transistors, 0 to 3/4 scale
      - at most 2 %FS
@@ -158,7 +158,7 @@ worst corner of tt, ss_cold (ss, 1.71 V, 0 C, high R and C) and ff_hot (ff,
      - extracted, 27 C
    * - Offset after trim, 27 C and 1.8 V
      - within +-150 uV
-     - -44 to +68 uV over 10 seeds
+     - -19 to +52 uV over 10 seeds
      - extracted, trim bench
    * - Change of the trimmed offset over supply and temperature
      - at most 1 mV
@@ -166,16 +166,18 @@ worst corner of tt, ss_cold (ss, 1.71 V, 0 C, high R and C) and ff_hot (ff,
      - extracted, trim bench
    * - Analog power with the reference charge
      - at most 130 uW
-     - 54.0 uW
+     - 56.2 uW
      - extracted, tt
    * - Core area (R1, G1, trim DAC)
      -
      - 0.130 mm2
      - layout
 
-Every figure comes from ``signoff run`` of ``signoff/dsm.toml`` in the
-clean-clone CI run (README), except the peak SNDR, which comes from
-``make plots``. The trimmed offset and its drift are over seeds 1 to 10 at tt,
+The mean error, power and trimmed offset come from the clean-clone run that
+was stopped on its time (README), with every decision of the whole circuit
+resolved at the strobe; the other figures come from the last finished CI run,
+except the peak SNDR, which comes from ``make plots``. The README names the
+run of each figure. The trimmed offset and its drift are over seeds 1 to 10 at tt,
 the drift over 0 and 85 C and 1.71 and 1.89 V with the code found at 27 C and
 1.8 V.
 
