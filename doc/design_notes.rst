@@ -715,3 +715,27 @@ been adding a random walk that the model does not have. Power rose by 2.2 uW
 at tt because the supply current's spikes at each strobe are now resolved.
 The fine points cost CPU: a run at tt took 1262 CPU-s against 387 s, and at
 ss_cold 1277 CPU-s, two runs side by side on an otherwise quiet machine.
+
+CI over its time limit
+----------------------
+
+The first clean-clone run with the strobe breakpoints in every whole-circuit
+bench and the held comparator in every loop-filter bench did in 57 minutes
+of the dsm configuration what the estimate put at 40% of it: the three
+modulator runs (1270 CPU-s each), the 20 offset runs and 38 of the 50 trim
+runs (526 CPU-s each, 436 of which a quiet rerun repeated). It was stopped,
+because the rest, above all model_agree's fifteen circuits with breakpoints,
+put the whole run near 140 minutes against CI's 120. Three cuts went in:
+
+- model_agree's circuits run without the strobe breakpoints, about 400 CPU-s
+  each in place of 1300. Its agreement row is therefore judged as before, on
+  a quantizer that the solver can flip; the breakpoints had moved it from
+  1.17 to 0.39 %FS at ff_hot.
+- The offset, trim_dac and trim benches keep the 10 pF and 500 kohm in place
+  of the held comparator (figures above).
+- The model's comparator deck puts breakpoints through each regeneration in
+  place of a 0.2 ns cap over the whole run, 141 CPU-s of simulation in
+  ``model_sndr`` against 213 at tt with the same thresholds.
+
+Each of the first two stands in ``signoff/pending``. The README estimates the
+run at about 575 CPU-minutes from the runs named there.
