@@ -36,23 +36,25 @@ resolves every decision of the whole circuit at the strobe, and a clean-clone
 run of it was stopped after 57 minutes of the dsm configuration, on course for
 about 140 minutes, over CI's limit. The tree was then cut to fit (model_agree
 without the strobe breakpoints, the loop-filter benches without the held
-comparator, a cheaper comparator deck), and its own clean-clone run was not
-finished here. Each figure below names the run that gave it: "CI-stopped" is
-the stopped clean-clone run (commit 4119995), "sim" a `signoff sim` run of the
-final tree, and "CI-last" the last finished CI run, for rows whose benches did
-not change in a way that moves them.
+comparator, a cheaper comparator deck). Its own clean-clone run (commit
+48dc942) passed pytest and `signoff/core.toml` and had run 42 minutes of the
+dsm configuration (the modulator, offset and 40 of the 50 trim runs) when it
+had to be stopped unfinished. Each figure below names the run that gave it:
+"CI-final" is that run, "CI-stopped" the first one (commit 4119995), "sim" a
+`signoff sim` run of the final tree, and "CI-last" the last finished CI run,
+for rows whose benches did not change in a way that moves them.
 
 | Row | Limit | Figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| function_typical | at most 2 %FS | 1.23 %FS | tt, quarter scale | CI-stopped | met |
-| function_corners | at most 2 %FS | 1.23 %FS (0.13 ss_cold, 0.86 ff_hot) | tt | CI-stopped | met |
-| power | at most 130 uW | 56.2 uW | tt | CI-stopped | met |
-| decisions_against_preamp (project) | 0 | 1 at tt (1.21 mV), 1 at ff_hot (1.08 mV), 0 at ss_cold | quarter scale | CI-stopped | pending, the comparator's own |
-| offset_untrimmed_sigma | at most 2000 uV | 360 uV sigma | tt, 20 seeds, code 128 | CI-stopped, held comparator as load | met |
-| offset_settled (project) | at most 5 uV | 1.59 uV | tt, 20 seeds | CI-stopped, held comparator as load | met |
-| offset_trimmed | within +-150 uV | -19.0 to +52.4 uV | tt, 10 seeds | CI-stopped, held comparator as load | met |
-| offset_trimmed_tight (stretch) | within +-100 uV | -19.0 to +52.4 uV | as above | CI-stopped | met |
-| offset_drift | at most 1000 uV | -57.6 to +56.4 uV over 21 of 40 points | 0 C at 1.71 and 1.89 V, 85 C at 1.71 V | CI-stopped | met where run |
+| function_typical | at most 2 %FS | 1.23 %FS | tt, quarter scale | CI-final | met |
+| function_corners | at most 2 %FS | 1.23 %FS (0.13 ss_cold, 0.86 ff_hot) | tt | CI-final | met |
+| power | at most 130 uW | 56.2 uW | tt | CI-final | met |
+| decisions_against_preamp (project) | 0 | 1 at tt (1.21 mV), 1 at ff_hot (1.08 mV), 0 at ss_cold | quarter scale | CI-final | pending, the comparator's own |
+| offset_untrimmed_sigma | at most 2000 uV | 360 uV sigma | tt, 20 seeds, code 128 | CI-final | met |
+| offset_settled (project) | at most 5 uV | 0.87 uV | tt, 20 seeds | CI-final | met |
+| offset_trimmed | within +-150 uV | -18.9 to +51.8 uV | tt, 10 seeds | CI-final | met |
+| offset_trimmed_tight (stretch) | within +-100 uV | -18.9 to +51.8 uV | as above | CI-final | met |
+| offset_drift | at most 1000 uV | -80.7 to +88.7 uV over 30 of 40 points | 0 C, and 85 C at 1.71 V | CI-final | met where run |
 | trim_span | at least 10 mV | 10.11 mV (11.33 tt, 12.63 ss_cold) | ff_hot, 27 C | sim | met |
 | trim_step | 60 to 100 uV | 79.3 to 99.1 uV (88.86 tt) | 27 C | sim | met |
 | trim_carry (project) | above 0 uV | 70.5 to 109.8 uV | tt, 20 seeds | sim | met |
@@ -64,7 +66,7 @@ not change in a way that moves them.
 | model_agreement | at most 2 %FS | 1.17 %FS (CI-last, same step control) | ff_hot | CI-last | met |
 | full_scale_ff (project) | at most 2 %FS | 0.78 %FS (means 0.8125 and 0.4023) | ff_hot, strobe window to 11 ns | sim | met |
 | trim_bench, trim_reset, trim_routed, trim_setup, trim_hold | as before | 0, 0, 0, 17.03 ns, 0.149 ns | RTL and flow, unchanged | CI-last | met |
-| core (signoff/core.toml) | DRC, LVS, G1 gain at least 8 | SIGNOFF PASS, G1 8.21 (10.23 tt) | extracted core | CI-stopped | SIGNOFF PASS |
+| core (signoff/core.toml) | DRC, LVS, G1 gain at least 8 | SIGNOFF PASS, G1 8.21 (10.23 tt) | extracted core | CI-final | SIGNOFF PASS |
 
 The planted faults are unchanged: `tests/faults/c1_plates_short.patch`
 (C1 with 23 unit plates a half in place of 33) makes `g1_input_swing` fail,
@@ -113,7 +115,7 @@ It is an estimate, not a profile of one finished run.
 
 | Bench | Runs | CPU s a run | CPU-minutes |
 |---|---|---|---|
-| trim | 50 (10 at 27 C, 40 at the drift points) | about 220 and 300 | 240 |
+| trim | 50 (10 at 27 C, 40 at the drift points) | 328 on average over 40 in CI-final | 273 |
 | trim_dac | 23, and 3 more for the trim_span fault | 103 at tt, about 150 at ss_cold and ff_hot | 47 |
 | modulator | 3, with the strobe breakpoints | about 1270 | 64 |
 | full_scale | 1, two transients with the strobe breakpoints | about 2500 | 42 |
@@ -122,10 +124,10 @@ It is an estimate, not a profile of one finished run.
 | model_sndr | 3, and 3 more for the c1_plates_short fault | about 190 | 19 |
 | noise, trim_bench, trim_reset, trim_flow, trim_bench fault | | | 12 |
 | pytest, layout, signoff/core.toml | | | 8 |
-| Sum | | | about 575 |
+| Sum | | | about 610 |
 
-The stopped clean-clone run kept 7.7 cores busy, so 575 CPU-minutes would
-take about 85 minutes on 8 cores, and about 290 on two. The target of 150
+The stopped clean-clone runs kept 7.7 cores busy, so 610 CPU-minutes would
+take about 90 minutes on 8 cores, and about 305 on two. The target of 150
 CPU-minutes is missed, and so is the two-core bound of 100 minutes (`ci_time`
 in `signoff/pending`). Three changes were made and timed for it: one thread in
 every deck, the shooting start with a 32-clock settle, and the search's null
