@@ -738,4 +738,4 @@ put the whole run near 140 minutes against CI's 120. Three cuts went in:
   ``model_sndr`` against 213 at tt with the same thresholds.
 
 Each of the first two stands in ``signoff/pending``. The README estimates the
-run at about 575 CPU-minutes from the runs named there.
+run at about 610 CPU-minutes from the runs named there.
