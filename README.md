@@ -37,8 +37,8 @@ run of it was stopped after 57 minutes of the dsm configuration, on course for
 about 140 minutes, over CI's limit. The tree was then cut to fit (model_agree
 without the strobe breakpoints, the loop-filter benches without the held
 comparator, a cheaper comparator deck). Its own clean-clone run (commit
-48dc942) passed pytest and `signoff/core.toml` and had run 42 minutes of the
-dsm configuration (the modulator, offset and 40 of the 50 trim runs) when it
+48dc942) passed pytest and `signoff/core.toml` and had run 50 minutes of the
+dsm configuration (the modulator, offset, trim and model_sndr runs and three of trim_dac's) when it
 had to be stopped unfinished. Each figure below names the run that gave it:
 "CI-final" is that run, "CI-stopped" the first one (commit 4119995), "sim" a
 `signoff sim` run of the final tree, and "CI-last" the last finished CI run,
@@ -54,15 +54,15 @@ for rows whose benches did not change in a way that moves them.
 | offset_settled (project) | at most 5 uV | 0.87 uV | tt, 20 seeds | CI-final | met |
 | offset_trimmed | within +-150 uV | -18.9 to +51.8 uV | tt, 10 seeds | CI-final | met |
 | offset_trimmed_tight (stretch) | within +-100 uV | -18.9 to +51.8 uV | as above | CI-final | met |
-| offset_drift | at most 1000 uV | -80.7 to +88.7 uV over 30 of 40 points | 0 C, and 85 C at 1.71 V | CI-final | met where run |
+| offset_drift | at most 1000 uV | -97.4 to +246.5 uV | 10 seeds at 0 and 85 C, 1.71 and 1.89 V | CI-final | met |
 | trim_span | at least 10 mV | 10.11 mV (11.33 tt, 12.63 ss_cold) | ff_hot, 27 C | sim | met |
 | trim_step | 60 to 100 uV | 79.3 to 99.1 uV (88.86 tt) | 27 C | sim | met |
 | trim_carry (project) | above 0 uV | 70.5 to 109.8 uV | tt, 20 seeds | sim | met |
 | trim_dac_settled, trim_dac_settled_seeds (project) | at most 5 uV | 3.15 uV at ff_hot, 1.30 uV over 20 seeds | 27 C | sim | met |
 | noise | at most 8 uVrms | 5.75 uVrms at tt (6.28 ss_cold in CI-last, before the preamp's noise was read) | 85 C, .noise estimate | sim | met |
-| sndr | at least 72 dB | 85.48 dB tt, 85.90 dB ss_cold (82.8 ff_hot in CI-last) | -6 dBFS, model | sim | met |
-| sndr_stretch (stretch) | at least 80 dB | as above | model | sim | met |
-| g1_input_swing | at most 80 mVpp | 58.7 tt, 50.5 ss_cold (65.0 ff_hot in CI-last) | model | sim | met |
+| sndr | at least 72 dB | 83.80 dB (85.48 tt, 85.90 ss_cold) | ff_hot, -6 dBFS, model | CI-final | met |
+| sndr_stretch (stretch) | at least 80 dB | 83.80 dB | ff_hot, model | CI-final | met |
+| g1_input_swing | at most 80 mVpp | 66.4 mVpp (58.7 tt, 50.5 ss_cold) | ff_hot, model | CI-final | met |
 | model_agreement | at most 2 %FS | 1.17 %FS (CI-last, same step control) | ff_hot | CI-last | met |
 | full_scale_ff (project) | at most 2 %FS | 0.78 %FS (means 0.8125 and 0.4023) | ff_hot, strobe window to 11 ns | sim | met |
 | trim_bench, trim_reset, trim_routed, trim_setup, trim_hold | as before | 0, 0, 0, 17.03 ns, 0.149 ns | RTL and flow, unchanged | CI-last | met |
