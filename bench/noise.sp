@@ -67,5 +67,6 @@ alter vd acmag = 1
 noise v(xcomp.outp,xcomp.outn) vd dec 20 1 5k
 setplot noise1
 wrdata inoise.txt inoise_spectrum
+shell sh $ROOT/bench/cpu_time.sh cpu_s.txt
 .endc
 .end

@@ -1,6 +1,6 @@
 import pytest
 
-from tools.figures import read_values
+from tools.figures import read_values, simulation_cpu
 
 
 def write(tmp_path, text):
@@ -35,3 +35,23 @@ def test_non_number_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(OSError):
         read_values(tmp_path / "absent.txt", ["r1_ohm"])
+
+
+def test_simulation_cpu_prints_the_command_benches_line(tmp_path, capsys):
+    path = tmp_path / "cpu_s.txt"
+    path.write_text("651.4\n")
+    assert simulation_cpu(path) == pytest.approx(651.4)
+    assert capsys.readouterr().err == "651 s CPU in the simulations\n"
+
+
+@pytest.mark.parametrize("text", ["", "abc\n", "0\n", "-3\n"])
+def test_simulation_cpu_refuses_an_empty_or_garbled_file(tmp_path, text):
+    path = tmp_path / "cpu_s.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        simulation_cpu(path)
+
+
+def test_simulation_cpu_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        simulation_cpu(tmp_path / "cpu_s.txt")

@@ -1,4 +1,5 @@
 import re
+import sys
 from pathlib import Path
 
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -25,3 +26,16 @@ def read_values(path, names):
 
 def emit(name, value, unit_scale=1.0):
     print(f"{name} = {value * unit_scale:.6g}")
+
+
+def simulation_cpu(path):
+    """CPU seconds that bench/cpu_time.sh wrote at the end of a deck, printed as the command benches print theirs."""
+    text = Path(path).read_text().strip()
+    try:
+        seconds = float(text)
+    except ValueError:
+        raise ValueError(f"{path}: {text!r} is not a number of seconds") from None
+    if not seconds > 0:
+        raise ValueError(f"{path}: {seconds} s of CPU is not a simulation")
+    print(f"{seconds:.0f} s CPU in the simulations", file=sys.stderr)
+    return seconds
