@@ -60,3 +60,15 @@ def test_garbled_or_doubled_line_fails(tmp_path):
 def test_empty_tree_fails(tmp_path):
     with pytest.raises(ValueError, match="no run folders"):
         table(tmp_path)
+
+
+def test_command_bench_folder(tmp_path):
+    folder = tmp_path / "spec" / "model_sndr" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text("python3 bench/model_sndr.py\n")
+    (folder / "command.log").write_text("sndr_db = 85.5\n150 s CPU in the simulations\n")
+    os.utime(folder / "command.log.cmd", (100, 100))
+    os.utime(folder / "command.log", (176, 176))
+    (row,) = table(tmp_path)
+    assert row["bench"] == "spec/model_sndr" and row["cpu_s"] == pytest.approx(150)
+    assert row["wall_s"] == pytest.approx(76)

@@ -6,12 +6,13 @@ from pathlib import Path
 
 CPU_WORDS = "s CPU in the simulations"
 CPU_LINE = re.compile(r"(?:^|\s)(\d+(?:\.\d+)?) s CPU in the simulations\s*$")
-STARTED = "run.log.cmd"  # written by signoff as a run starts
+STARTED = ("run.log.cmd", "command.log.cmd")  # written by signoff as a deck or command run starts
+LOGS = ("run.log", "command.log", "post.log")
 
 
 def run_folders(top):
     """Every run folder below top: signoff writes the command line of each run into it first."""
-    return sorted(path.parent for path in Path(top).rglob(STARTED))
+    return sorted({path.parent for name in STARTED for path in Path(top).rglob(name)})
 
 
 def bench_of(folder, top):
@@ -22,7 +23,7 @@ def bench_of(folder, top):
 def run_cpu(folder):
     """CPU seconds that the run's command or post script printed, None where it printed none."""
     found = []
-    for name in ("run.log", "post.log"):
+    for name in LOGS:
         path = folder / name
         if path.is_file():
             for line in path.read_text(errors="replace").splitlines():
@@ -39,7 +40,8 @@ def run_cpu(folder):
 def run_wall(folder):
     """Seconds from the run's command line to the last file that the run or its post script wrote."""
     stamps = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
-    return max(stamps) - (folder / STARTED).stat().st_mtime
+    start = min((folder / name).stat().st_mtime for name in STARTED if (folder / name).is_file())
+    return max(stamps) - start
 
 
 def table(top):
