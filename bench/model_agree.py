@@ -14,6 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from model.blocks import signoff_corner
 from model.loop import lfsr_bits
 from model.modulator import Modulator
 from model.params import measure
@@ -163,7 +164,7 @@ def main():
     start = time.monotonic()
 
     # The block runs come first, so that a failed measurement stops the bench early.
-    params = measure(run / "params")
+    params = measure(run / "params", signoff_corner())
     g1_start = params.g1 * params.g1_offset + params.g3 * params.g1_offset**3
     print(f"block parameters measured in {time.monotonic() - start:.0f} s; "
           f"G1 gives {g1_start * 1e3:.3f} mV with int1 at zero", file=sys.stderr)

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model.blocks import measure_values
+from model.blocks import measure_values, signoff_corner
 from model.loop import lfsr_bits
 from model.modulator import Modulator
 from model.params import params_from_values
@@ -26,7 +26,7 @@ def main():
     run = os.environ.get("SIGNOFF_DIR")
     if not run:
         sys.exit("model_sndr: $SIGNOFF_DIR is not set; run under signoff")
-    values = measure_values(Path(run) / "blocks")
+    values = measure_values(Path(run) / "blocks", signoff_corner())
     params = params_from_values(values)
     (Path(run) / "params.json").write_text(json.dumps(params.values(), indent=1) + "\n")
 

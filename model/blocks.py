@@ -5,6 +5,7 @@ import subprocess
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -104,18 +105,26 @@ def read_log(path, names):
     return found
 
 
-def run_decks(workdir, header, netlist, jobs=JOBS):
-    """Run every deck in its own folder under workdir, at most jobs at once; values by deck."""
+def run_decks(workdir, header, netlist, jobs=JOBS, slots=None, stop=None):
+    """Run every deck in its own folder under workdir, at most jobs at once; values by deck.
+
+    slots, a semaphore, caps the processes that these decks share with other runs. When the
+    event stop is set, the running decks are killed and BlockError is raised.
+    """
     workdir = Path(workdir)
     waiting = decks()
     running = {}
     values = {}
     try:
         while waiting or running:
+            if stop is not None and stop.is_set():
+                raise BlockError(f"{workdir}: stopped, another simulation of the run failed")
             for deck in list(waiting):
                 if len(running) >= jobs:
                     break
                 if all(name in values for name in deck.after):
+                    if slots is not None and not slots.acquire(blocking=False):
+                        break
                     folder = workdir / deck.name
                     folder.mkdir(parents=True, exist_ok=True)
                     (folder / "deck.sp").write_text(deck.text(header, netlist, values))
@@ -131,6 +140,8 @@ def run_decks(workdir, header, netlist, jobs=JOBS):
                     continue
                 log.close()
                 del running[name]
+                if slots is not None:
+                    slots.release()
                 if process.returncode != 0:
                     raise BlockError(f"{workdir / name}/run.log: ngspice exited with {process.returncode}")
                 values[name] = read_log(workdir / name / "run.log", deck.prints)
@@ -139,6 +150,8 @@ def run_decks(workdir, header, netlist, jobs=JOBS):
             process.kill()
             process.wait()
             log.close()
+            if slots is not None:
+                slots.release()
     return values
 
 
@@ -243,26 +256,35 @@ def share_fit(decisions, levels, charges, dvref):
 
 # PARAMETERS
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BlockError(f"${name} is not set; run under signoff")
-    return value
+class Corner(NamedTuple):
+    header: Path  # models, seed, .temp and .param vdd
+    netlist: Path
+    temp: float  # C, as the header's .temp
+    dvref: float  # V
 
 
-def measure_values(workdir, jobs=JOBS):
-    """Every model parameter, by the names params_from_values reads, at signoff's corner."""
-    header = Path(environment("SIGNOFF_HEADER"))
-    netlist = Path(environment("SIGNOFF_NETLIST"))
-    temp = float(environment("SIGNOFF_TEMP"))
-    dvref = float(environment("SIGNOFF_DVREF"))
+def signoff_corner():
+    """The corner, seed and netlist that signoff gives a command bench, from its environment."""
+    values = {}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_DVREF"):
+        values[name] = os.environ.get(name)
+        if not values[name]:
+            raise BlockError(f"${name} is not set; run under signoff")
+    return Corner(Path(values["SIGNOFF_HEADER"]), Path(values["SIGNOFF_NETLIST"]),
+                  float(values["SIGNOFF_TEMP"]), float(values["SIGNOFF_DVREF"]))
+
+
+def measure_values(workdir, corner, jobs=JOBS, slots=None, stop=None):
+    """Every model parameter, by the names params_from_values reads, at the given corner."""
+    header, netlist = Path(corner.header), Path(corner.netlist)
     for path in (header, netlist):
         if not path.is_file():
             raise BlockError(f"{path}: no such file")
 
-    raw = run_decks(workdir, header.resolve(), netlist.resolve(), jobs)
+    raw = run_decks(workdir, header.resolve(), netlist.resolve(), jobs, slots, stop)
     workdir = Path(workdir)
-    return parameters(raw, workdir / "g1" / "g1_transfer.txt", workdir / "noise" / "input_noise.txt", temp, dvref)
+    return parameters(raw, workdir / "g1" / "g1_transfer.txt", workdir / "noise" / "input_noise.txt",
+                      float(corner.temp), float(corner.dvref))
 
 
 def parameters(raw, g1_transfer, input_noise, temp, dvref):

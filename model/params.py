@@ -104,10 +104,9 @@ def params_from_values(values: dict) -> Params:
     return Params(trim_weights=weights, **scalars)
 
 
-def measure(workdir, jobs=JOBS) -> Params:
-    """Run the block decks in workdir at the corner and seed that signoff gives.
+def measure(workdir, corner, jobs=JOBS, slots=None, stop=None) -> Params:
+    """Run the block decks in workdir at a corner (model.blocks.Corner).
 
-    The decks read $SIGNOFF_HEADER and $SIGNOFF_NETLIST; SIGNOFF_TEMP and SIGNOFF_DVREF
-    must be set. A failed simulation or an unmeasurable value raises.
+    A failed simulation or an unmeasurable value raises.
     """
-    return params_from_values(measure_values(workdir, jobs))
+    return params_from_values(measure_values(workdir, corner, jobs, slots, stop))

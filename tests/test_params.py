@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.blocks import (COMPARATOR_PRINTS, SHARE_NAMES, BlockError, comparator_threshold, g1_fit, measure_values,
-                          noise_fit, parameters, read_log, share_fit)
+from model.blocks import (COMPARATOR_PRINTS, SHARE_NAMES, BlockError, Corner, comparator_threshold, g1_fit,
+                          measure_values, noise_fit, parameters, read_log, share_fit, signoff_corner)
 from model.params import Params, params_from_values
 
 CASES = Path(__file__).parent / "cases"
@@ -434,18 +434,27 @@ def test_missing_data_file_fails(tmp_path):
         parameters(runs(), tmp_path / "g1_transfer.txt", CASES / "model_input_noise.txt", 27.0, 0.9)
 
 
-def test_measure_needs_signoff(tmp_path, monkeypatch):
+def test_corner_needs_signoff(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_DVREF"):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(BlockError, match="SIGNOFF_HEADER"):
-        measure_values(tmp_path)
+        signoff_corner()
+
+
+def test_corner_from_signoff(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    monkeypatch.setenv("SIGNOFF_DVREF", "0.9")
+    assert signoff_corner() == Corner(tmp_path / "header.spice", tmp_path / "cells.spice", 85.0, 0.9)
+    monkeypatch.delenv("SIGNOFF_DVREF")
+    with pytest.raises(BlockError, match="SIGNOFF_DVREF"):
+        signoff_corner()
 
 
 def test_measure_needs_the_netlist(tmp_path, monkeypatch):
     (tmp_path / "header.spice").write_text("* header\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    monkeypatch.setenv("SIGNOFF_DVREF", "0.9")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    corner = Corner(tmp_path / "header.spice", tmp_path / "cells.spice", 27.0, 0.9)
     with pytest.raises(BlockError, match="cells.spice"):
-        measure_values(tmp_path / "run")
+        measure_values(tmp_path / "run", corner)

@@ -1,9 +1,12 @@
 import json
+import math
 import os
 import re
 import resource
 import subprocess
 import sys
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
@@ -12,14 +15,18 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from bench.trim.run import simulate
-from model.blocks import JOBS, TRIM_NAMES
+from model.blocks import TRIM_NAMES, Corner
 from model.params import measure, params_from_values
-from tools.figures import emit, read_values
+from tools.figures import LINE, emit, read_values
 from tools.measure import interpolate_null
 from tools.trim_dac import settled_outputs
 
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
+TRIM_POINT = (TRIM_TEMP, TRIM_VDD)
+DRIFT_POINTS = ((0, 1.71), (0, 1.89), (85, 1.71), (85, 1.89))  # C, V
+POINTS = (TRIM_POINT, *DRIFT_POINTS)
+PROCESSES = 2  # ngspice at once in one run, because signoff already runs one bench a core
 BITS = 8
 LOOP_SETTLE = 32  # clocks ahead of the window
 SHOT = 16  # clocks of int1's two drift windows in loop_start
@@ -28,6 +35,8 @@ XLOW = -1e-3  # V, the inputs of loop_start's drift runs
 XHIGH = 1e-3
 DAC_NAMES = ["g1", "k1", *[f"trim_weight_{bit}" for bit in range(BITS)], "test_shift", "gzero", "mean_low", "mean_high", "settle_clocks"]
 GTHEV = "(v(g1p)-v(g1n))*(1+$ratio) - $ratio*(v(int2p)-v(int2n))"
+POINT_NAMES = ["xlow_v", "xhigh_v", *HALVES, "point_temp", "point_vdd"]
+TROUBLE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted", re.MULTILINE)
 
 
 def header_at(text, temp, vdd):
@@ -39,16 +48,22 @@ def header_at(text, temp, vdd):
     return text
 
 
+def point_name(temp, vdd):
+    """offset_0c_1v71 for 0 C and 1.71 V."""
+    return f"offset_{temp:g}c_{vdd:g}".replace(".", "v")
+
+
 def code_params(code):
     return "\n".join(f"alterparam b{bit} = {(code >> bit) & 1}" for bit in range(BITS))
 
 
 # DECKS
 # Every deck holds the same circuit in the same order, so one seed draws the same mismatch in each.
+# The header is written into the deck, so that the decks of one run differ in what they change.
 
 def deck(header, netlist, control):
     return f"""* trim
-.include {header}
+{header.rstrip()}
 .include {netlist}
 .param vdiff=-1m nsettle={LOOP_SETTLE} nshot={SHOT} navg=32
 .include {ROOT}/bench/offset_circuit.spice
@@ -64,9 +79,15 @@ set num_threads=1
 """
 
 
-def null_control(values):
-    """The offset method: G1's Thevenin output averaged at -1 mV and +1 mV, each window in halves."""
-    return f"""let t0 = $settle*tsc
+def null_control():
+    """The offset method: G1's Thevenin output averaged at -1 mV and +1 mV, each window in halves.
+
+    ngspice's own temperature and supply are printed with the figures.
+    """
+    return """echo point_temp = $temp
+let point_vdd = @vdd[dc]
+print point_vdd
+let t0 = $settle*tsc
 let tm = ($settle+navgc/2)*tsc
 let t1 = ($settle+navgc)*tsc
 set t0 = $&t0
@@ -92,7 +113,18 @@ let ylow_first_v = $ylowa
 let ylow_second_v = $ylowb
 let yhigh_first_v = yhigha
 let yhigh_second_v = yhighb
-print xlow_v xhigh_v ylow_first_v ylow_second_v yhigh_first_v yhigh_second_v > {values}"""
+print xlow_v
+print xhigh_v
+print ylow_first_v
+print ylow_second_v
+print yhigh_first_v
+print yhigh_second_v"""
+
+
+def point_decks(header, netlist, code):
+    """The offset deck at each point, by (temp, vdd), from the run's own header text."""
+    control = code_params(code) + "\n" + null_control()
+    return {point: deck(header_at(header, *point), netlist, control) for point in POINTS}
 
 
 def dac_control(values):
@@ -146,50 +178,162 @@ def pool_size(limit):
     return max(1, min(limit, len(os.sched_getaffinity(0))))
 
 
-def ngspice(folder, name, text):
-    """Run one deck from the project's root, so that the benches' own includes resolve."""
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=ROOT, stdout=out, stderr=subprocess.STDOUT)
-    found = [line for line in log.read_text().splitlines()
-             if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted", line)]
-    if done.returncode or found:
-        raise RuntimeError(f"ngspice {name} failed (exit {done.returncode}): {found[:2]}; see {log}")
+# RUNS
+
+class Stopped(RuntimeError):
+    pass
 
 
-def offset(folder, name, header, netlist, code):
-    """Offset by the specification's method at a code, V at the input, and the halves' difference."""
-    values = folder / f"{name}.values"
-    ngspice(folder, name, deck(header, netlist, code_params(code) + "\n" + null_control(values)))
-    found = read_values(values, ["xlow_v", "xhigh_v"] + HALVES)
-    outputs, drift = settled_outputs(found, ["ylow", "yhigh"], found["xlow_v"], found["xhigh_v"], "ylow", "yhigh")
+class Simulations:
+    """The ngspice processes of one run: at most slots at once, and the first failure stops the rest."""
+
+    def __init__(self, slots, command=("ngspice", "-b")):
+        self.slots = threading.BoundedSemaphore(slots)
+        self.stop = threading.Event()
+        self.command = tuple(command)
+        self.failure = None
+        self.lock = threading.Lock()
+
+    def run(self, folder, name, text):
+        """Run one deck from the project's root, so that the benches' own includes resolve; its log."""
+        path = folder / f"{name}.sp"
+        path.write_text(text)
+        log = folder / f"{name}.log"
+        while not self.slots.acquire(timeout=0.1):
+            if self.stop.is_set():
+                raise Stopped(f"{name}: stopped, another simulation of the run failed")
+        try:
+            if self.stop.is_set():
+                raise Stopped(f"{name}: stopped, another simulation of the run failed")
+            start = time.monotonic()
+            with open(log, "w") as out:
+                process = subprocess.Popen([*self.command, str(path)], cwd=ROOT, stdout=out,
+                                           stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                try:
+                    usage = self.reap(process, os.WNOHANG)
+                    while usage is None:
+                        if self.stop.wait(0.1):
+                            raise Stopped(f"{name}: stopped, another simulation of the run failed")
+                        usage = self.reap(process, os.WNOHANG)
+                finally:
+                    if process.returncode is None:
+                        process.kill()
+                        self.reap(process, 0)
+        finally:
+            self.slots.release()
+        found = TROUBLE.findall(log.read_text(errors="replace"))
+        if process.returncode or found:
+            raise RuntimeError(f"ngspice {name} failed (exit {process.returncode}); see {log}")
+        print(f"{name}: {usage.ru_utime + usage.ru_stime:.0f} s CPU, {time.monotonic() - start:.0f} s wall",
+              file=sys.stderr)
+        return log
+
+    @staticmethod
+    def reap(process, options):
+        """The process's own resource use once it has ended, else None.
+
+        os.wait4 reaps it here, so that each deck's CPU is its own; Popen is then told the exit code.
+        """
+        pid, status, usage = os.wait4(process.pid, options)
+        if not pid:
+            return None
+        process.returncode = os.waitstatus_to_exitcode(status)
+        return usage
+
+    def together(self, *calls):
+        """Each call in a thread of its own, and their results; the first failure stops the others and is raised."""
+        def guarded(call):
+            try:
+                return call()
+            except BaseException as error:
+                with self.lock:
+                    if self.failure is None:
+                        self.failure = error
+                self.stop.set()
+                raise
+
+        with ThreadPoolExecutor(len(calls)) as pool:
+            futures = [pool.submit(guarded, call) for call in calls]
+        if self.failure is not None:
+            raise self.failure
+        return [future.result() for future in futures]
+
+
+def log_values(path, names):
+    """Values printed as "name = number" in an ngspice log, each exactly once."""
+    found = {}
+    for line in Path(path).read_text(errors="replace").splitlines():
+        match = LINE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        if match.group(1) in found:
+            raise ValueError(f"{path}: {match.group(1)} printed twice")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise ValueError(f"{path}: {match.group(1)} is not a number: {match.group(2)!r}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{path}: {match.group(1)} is not finite")
+        found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"{path}: no value for {', '.join(missing)}")
+    return found
+
+
+def point_offset(log, temp, vdd):
+    """Offset at the input by the specification's method, V, and the halves' largest difference."""
+    found = log_values(log, POINT_NAMES)
+    if abs(found["point_temp"] - temp) > 1e-6 or abs(found["point_vdd"] - vdd) > 1e-6:
+        raise RuntimeError(f"{log}: ngspice ran at {found['point_temp']:g} C and {found['point_vdd']:g} V, "
+                           f"not {temp:g} C and {vdd:g} V")
+    outputs, settle = settled_outputs(found, ["ylow", "yhigh"], found["xlow_v"], found["xhigh_v"], "ylow", "yhigh")
     null = interpolate_null(found["xlow_v"], outputs["ylow"], found["xhigh_v"], outputs["yhigh"])
-    return -null, drift
+    return -null, settle
+
+
+def measure_points(simulations, folder, header, netlist, code):
+    """Offset and settling at every point, by (temp, vdd), with the code held."""
+    decks = point_decks(header, netlist, code)
+    calls = [lambda point=point: simulations.run(folder, point_name(*point), decks[point]) for point in POINTS]
+    logs = simulations.together(*calls)
+    return {point: point_offset(log, *point) for point, log in zip(POINTS, logs)}
+
+
+def point_figures(results):
+    """Figures in uV from (offset, settle) by point: trimmed_uv, each moved point's offset,
+    drift_uv, the change from trimmed_uv of largest magnitude, and settle_uv over every point."""
+    trimmed = results[TRIM_POINT][0]
+    moved = {point: results[point][0] - trimmed for point in DRIFT_POINTS}
+    worst = max(DRIFT_POINTS, key=lambda point: abs(moved[point]))
+    figures = {"trimmed_uv": trimmed * 1e6}
+    figures.update({f"{point_name(*point)}_uv": results[point][0] * 1e6 for point in DRIFT_POINTS})
+    figures["drift_uv"] = moved[worst] * 1e6
+    figures["settle_uv"] = max(settle for _, settle in results.values()) * 1e6
+    return figures, worst
 
 
 def main():
+    start = time.monotonic()
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
-    temp = float(os.environ["SIGNOFF_TEMP"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    own_header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    dvref = float(os.environ["SIGNOFF_DVREF"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     trim_header = folder / "header_trim.spice"
-    trim_header.write_text(header_at(own_header.read_text(), TRIM_TEMP, TRIM_VDD))
-    at_trim_point = temp == TRIM_TEMP and vdd == TRIM_VDD
+    trim_header.write_text(header_at(header, *TRIM_POINT))
+    simulations = Simulations(pool_size(PROCESSES))
 
-    # BLOCK PARAMETERS AT 27 C AND 1.8 V
+    # BLOCK PARAMETERS AND DAC AT 27 C AND 1.8 V
     # The comparator, the R and C values and the noise come from the block decks; the seed's
     # null and DAC come from the circuit that the code is then applied to.
     blocks = folder / "blocks"
     blocks.mkdir(exist_ok=True)
-    os.environ.update(SIGNOFF_HEADER=str(trim_header), SIGNOFF_TEMP=str(TRIM_TEMP), SIGNOFF_VDD=str(TRIM_VDD))
-    with ThreadPoolExecutor(pool_size(2)) as pool:
-        block_params = pool.submit(measure, blocks, max(1, pool_size(JOBS + 1) - 1))
-        dac = pool.submit(ngspice, folder, "dac", deck(trim_header, netlist, dac_control(folder / "dac.values")))
-        block_params, _ = block_params.result(), dac.result()
+    corner = Corner(trim_header, netlist, TRIM_TEMP, dvref)
+    dac_deck = deck(header_at(header, *TRIM_POINT), netlist, dac_control(folder / "dac.values"))
+    block_params, _ = simulations.together(
+        lambda: measure(blocks, corner, PROCESSES, simulations.slots, simulations.stop),
+        lambda: simulations.run(folder, "dac", dac_deck))
 
     # The search starts from the null of the drift runs, which sees the switches' charge that the
     # replicas' null misses (12 uV at the input on seed 1 at tt), unless loop_start found the drift
@@ -221,22 +365,18 @@ def main():
     emit("code", code)
     emit("model_residual_uv", result["residual"], 1e6)
 
-    # CODE ON THE TRANSISTORS
-    # At the row's own supply and temperature the code from 27 C is held, with no new search.
-    with ThreadPoolExecutor(pool_size(2)) as pool:
-        trimmed = pool.submit(offset, folder, "trimmed", trim_header, netlist, code)
-        moved = None if at_trim_point else pool.submit(offset, folder, "moved", own_header, netlist, code)
-        trimmed_uv, settle = trimmed.result()
-        emit("trimmed_uv", trimmed_uv, 1e6)
-        if moved:
-            moved_uv, moved_settle = moved.result()
-            emit("moved_uv", moved_uv, 1e6)
-            emit("drift_uv", moved_uv - trimmed_uv, 1e6)
-            settle = max(settle, moved_settle)
-    emit("settle_uv", settle, 1e6)
+    # CODE HELD AT EVERY POINT
+    # No new search away from 27 C and 1.8 V, so the points show the drift that the code leaves.
+    figures, worst = point_figures(measure_points(simulations, folder, header, netlist, code))
+    for name, value in figures.items():
+        emit(name, value)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"{cpu.ru_utime + cpu.ru_stime:.0f} s CPU in the simulations", file=sys.stderr)
+    print(f"worst drift at {point_name(*worst)}; {time.monotonic() - start:.0f} s wall, "
+          f"{cpu.ru_utime + cpu.ru_stime:.0f} s CPU in the simulations", file=sys.stderr)
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (RuntimeError, ValueError) as error:
+        sys.exit(f"trim: {error}")
