@@ -29,7 +29,8 @@ ac lin 1 1meg 1meg
 let cf1 = imag(-i(vcf1))/(2*pi*1e6)
 let c1 = imag(-i(vc1))/(2*pi*1e6)
 let cf2 = imag(-i(vcf2))/(2*pi*1e6)
-let c2 = imag(-i(vc2))/(2*pi*1e6) + cprec
+let cpre = imag(i(vsensep)/(v(prep)-v(pren)))/(2*pi*1e6)
+let c2 = imag(-i(vc2))/(2*pi*1e6) + cpre
 let k1 = 2*$r1*cf1/tsc
 let share1 = dvrefc*cf1/(c1+cf1)
 let k2 = 2*($rl+$r2x)*cf2/tsc
@@ -40,6 +41,7 @@ set share1 = $&share1
 set k2 = $&k2
 set share2 = $&share2
 set ratio = $&ratio
+set cpre = $&cpre
 let rate = 1/(2*$r1*c1) + cf1/(c1+cf1)/tsc
 set rate = $&rate
 alterparam k1c = $k1
@@ -81,7 +83,7 @@ alterparam gcode = $gcode
 alterparam gzero = $gzero
 alterparam v2cm = $cmlow
 reset
-echo "loop_start: k1 = $k1, share1 = $share1, k2 = $k2, share2 = $share2, G1 = $ggain, code step at G1 = $gcode"
+echo "loop_start: k1 = $k1, share1 = $share1, k2 = $k2, share2 = $share2, G1 = $ggain, code step at G1 = $gcode, preamp input $cpre F"
 
 * SHOT TO INT1'S PERIODIC STATE
 * int1 decays to its periodic state at one rate, which the replicas give to 0.1%, so the drift

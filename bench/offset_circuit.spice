@@ -1,7 +1,5 @@
 * Loop filter with D alternating from the bench, for the offset and trim benches
 .param fs=4.096meg ts={1/fs} vcm=0.9
-* cpre is the preamp's gate capacitance at int2 (cin_pf of comparator_offset at tt).
-.param cpre=10p
 
 * SUPPLY, REFERENCES AND BIAS
 vdd vdd 0 {vdd}
@@ -45,11 +43,15 @@ xint1 int1p int1n cf1a cf1b 0 int1
 xcore r1p r1n int1p int1n g1p g1n ig1 t7 t6 t5 t4 t3 t2 t1 t0 test vdd 0 core
 xint2 g1p g1n int2p int2n cf2a cf2b 0 int2
 
-* PREAMP GATE LOAD AND BIAS BRANCH, not the comparator itself
-* The held comparator moved the offset at tt by 0.8 uV and the trim step by 0.05%, but cost
-* 40% more CPU in every offset, trim_dac and trim run, which CI's time limit cannot carry.
-cpre int2p int2n {cpre}
-rpre ipre 0 500k
+* PREAMP AS INT2'S LOAD
+* With the latch held, int2 sees the preamp alone. The whole held comparator read the offset
+* at tt within 0.45 uV and the trim step within 0.01 uV of this, at 2.1 to 2.4 times the CPU.
+* The sense sources read the preamp's input capacitance for the start state in loop_start.
+* Only cells that a deck instantiates come with the netlist, so the file is included here.
+.include ip/comparator.spice
+vsensep int2p prep dc 0 ac 0.5
+vsensen int2n pren dc 0 ac -0.5
+xpre prep pren ipre preoutp preoutn vdd 0 comparator_preamp
 
 * STEP CONTROL
 * At the default reltol a 2 ns step cap moved the offset at tt by 73 uV from runs at reltol
@@ -62,4 +64,4 @@ rpre ipre 0 500k
 * average G1's Thevenin voltage, v(g1) + RL/R2x*(v(g1) - v(int2)), which int2 does not move.
 .include bench/replicas.spice
 
-.csparam tsc={ts} dvrefc={dvref} cprec={cpre}
+.csparam tsc={ts} dvrefc={dvref}

@@ -1,43 +1,8 @@
 * Comparator with preamplifier, StrongARM latch, dither and bitstream flop
 .subckt comparator inp inn clk dith ipre d db bs vdd vss
 
-* BIAS
-xbias ipre ipre vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 uA from the bias block
-xtail tail ipre vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 6 uA preamp tail
-
-* CASCODE BIAS
-xcassink pbias ipre vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcasdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcassource vcas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcaslevel vcas vcas tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; vcas rides on the tail, so the pair keeps about 130 mV of Vds at every corner
-
 * PREAMP
-xpairp casn inp tail vss sky130_fd_pr__nfet_01v8 w=1000 l=5 ad=290 as=290 pd=2000.58 ps=2000.58 ; 47 uV sigma each, gate cap is part of C2
-xpairn casp inn tail vss sky130_fd_pr__nfet_01v8 w=1000 l=5 ad=290 as=290 pd=2000.58 ps=2000.58
-xcasn outn vcas casn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; hides the pair drain cap from the output
-xcasp outp vcas casp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xloadn1 vdd loadn1 vss sky130_fd_pr__res_high_po w=1.41 l=107.3 ; 9 x 25 kohm a side, the 0.69 V drop sets the gain near 17
-xloadn2 loadn1 loadn2 vss sky130_fd_pr__res_high_po w=1.41 l=107.3
-xloadn3 loadn2 loadn3 vss sky130_fd_pr__res_high_po w=1.41 l=107.3
-xloadn4 loadn3 loadn4 vss sky130_fd_pr__res_high_po w=1.41 l=107.3
-xloadn5 loadn4 loadn5 vss sky130_fd_pr__res_high_po w=1.41 l=107.3
-xloadn6 loadn5 loadn6 vss sky130_fd_pr__res_high_po w=1.41 l=107.3
-xloadn7 loadn6 loadn7 vss sky130_fd_pr__res_high_po w=1.41 l=107.3
-xloadn8 loadn7 loadn8 vss sky130_fd_pr__res_high_po w=1.41 l=107.3
-xloadn9 loadn8 outn vss sky130_fd_pr__res_high_po w=1.41 l=107.3
-xloadp1 vdd loadp1 vss sky130_fd_pr__res_high_po w=1.41 l=107.3
-xloadp2 loadp1 loadp2 vss sky130_fd_pr__res_high_po w=1.41 l=107.3
-xloadp3 loadp2 loadp3 vss sky130_fd_pr__res_high_po w=1.41 l=107.3
-xloadp4 loadp3 loadp4 vss sky130_fd_pr__res_high_po w=1.41 l=107.3
-xloadp5 loadp4 loadp5 vss sky130_fd_pr__res_high_po w=1.41 l=107.3
-xloadp6 loadp5 loadp6 vss sky130_fd_pr__res_high_po w=1.41 l=107.3
-xloadp7 loadp6 loadp7 vss sky130_fd_pr__res_high_po w=1.41 l=107.3
-xloadp8 loadp7 loadp8 vss sky130_fd_pr__res_high_po w=1.41 l=107.3
-xloadp9 loadp8 outp vss sky130_fd_pr__res_high_po w=1.41 l=107.3
-
-* Wire load (estimate, drop once drawn)
-cwoutp outp vss 20f
-cwoutn outn vss 20f
+xpre inp inn ipre outp outn vdd vss comparator_preamp
 
 * DITHER
 xsinka sinka ipre vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; about 34 nA, each moves the strobed threshold by about 0.25 mV
@@ -131,6 +96,48 @@ xevaluatepb evaluate done evaluate_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.
 * BITSTREAM
 xbitflop d clkbuf clkb bs bsb vdd vss comparator_flop
 .ends comparator
+
+* Preamp with its own bias, cascodes and resistor loads
+.subckt comparator_preamp inp inn ipre outp outn vdd vss
+
+* BIAS
+xbias ipre ipre vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 uA from the bias block
+xtail tail ipre vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 6 uA preamp tail
+
+* CASCODE BIAS
+xcassink pbias ipre vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcasdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcassource vcas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcaslevel vcas vcas tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; vcas rides on the tail, so the pair keeps about 130 mV of Vds at every corner
+
+* PAIR, CASCODES AND LOADS
+xpairp casn inp tail vss sky130_fd_pr__nfet_01v8 w=1000 l=5 ad=290 as=290 pd=2000.58 ps=2000.58 ; 47 uV sigma each, gate cap is part of C2
+xpairn casp inn tail vss sky130_fd_pr__nfet_01v8 w=1000 l=5 ad=290 as=290 pd=2000.58 ps=2000.58
+xcasn outn vcas casn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; hides the pair drain cap from the output
+xcasp outp vcas casp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xloadn1 vdd loadn1 vss sky130_fd_pr__res_high_po w=1.41 l=107.3 ; 9 x 25 kohm a side, the 0.69 V drop sets the gain near 17
+xloadn2 loadn1 loadn2 vss sky130_fd_pr__res_high_po w=1.41 l=107.3
+xloadn3 loadn2 loadn3 vss sky130_fd_pr__res_high_po w=1.41 l=107.3
+xloadn4 loadn3 loadn4 vss sky130_fd_pr__res_high_po w=1.41 l=107.3
+xloadn5 loadn4 loadn5 vss sky130_fd_pr__res_high_po w=1.41 l=107.3
+xloadn6 loadn5 loadn6 vss sky130_fd_pr__res_high_po w=1.41 l=107.3
+xloadn7 loadn6 loadn7 vss sky130_fd_pr__res_high_po w=1.41 l=107.3
+xloadn8 loadn7 loadn8 vss sky130_fd_pr__res_high_po w=1.41 l=107.3
+xloadn9 loadn8 outn vss sky130_fd_pr__res_high_po w=1.41 l=107.3
+xloadp1 vdd loadp1 vss sky130_fd_pr__res_high_po w=1.41 l=107.3
+xloadp2 loadp1 loadp2 vss sky130_fd_pr__res_high_po w=1.41 l=107.3
+xloadp3 loadp2 loadp3 vss sky130_fd_pr__res_high_po w=1.41 l=107.3
+xloadp4 loadp3 loadp4 vss sky130_fd_pr__res_high_po w=1.41 l=107.3
+xloadp5 loadp4 loadp5 vss sky130_fd_pr__res_high_po w=1.41 l=107.3
+xloadp6 loadp5 loadp6 vss sky130_fd_pr__res_high_po w=1.41 l=107.3
+xloadp7 loadp6 loadp7 vss sky130_fd_pr__res_high_po w=1.41 l=107.3
+xloadp8 loadp7 loadp8 vss sky130_fd_pr__res_high_po w=1.41 l=107.3
+xloadp9 loadp8 outp vss sky130_fd_pr__res_high_po w=1.41 l=107.3
+
+* Wire load (estimate, drop once drawn)
+cwoutp outp vss 20f
+cwoutn outn vss 20f
+.ends comparator_preamp
 
 * Static master-slave flop, captures on the rising clock edge
 .subckt comparator_flop data clk clkb q qb vdd vss

@@ -93,3 +93,42 @@ def test_shot_with_a_wrong_rate_is_off(tmp_path):
 def test_shot_without_a_rate_fails(tmp_path):
     _, log = run_shot(tmp_path, 0.3, rate=None)
     assert re.search(r"(?i)no such variable", log)
+
+
+# PREAMP INPUT CAPACITANCE
+
+def preamp_read_line():
+    text = (ROOT / "bench" / "loop_start.spice").read_text()
+    return re.search(r"(?m)^let cpre = .*$", text)[0]
+
+
+def run_preamp_read(tmp_path, source_ohms):
+    # 4.7 pF across the inputs and 1 pF from each to ground read as 5.2 pF, whatever drives int2.
+    deck = f"""* preamp read
+vsensep int2p prep dc 0 ac 0.5
+vsensen int2n pren dc 0 ac -0.5
+rdrivep int2p 0 {source_ohms}
+rdriven int2n 0 {source_ohms}
+cint2 int2p int2n 30p
+cacross prep pren 4.7p
+cgroundp prep 0 1p
+cgroundn pren 0 1p
+.control
+ac lin 1 1meg 1meg
+{preamp_read_line()}
+echo "cpre = $&cpre"
+.endc
+.end
+"""
+    path = tmp_path / "preamp.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    log = done.stdout + done.stderr
+    found = re.search(r"^cpre = (\S+)$", log, re.M)
+    assert found, log
+    return float(found[1])
+
+
+@pytest.mark.parametrize("source_ohms", ["10k", "1meg"])
+def test_preamp_capacitance_read(tmp_path, source_ohms):
+    assert run_preamp_read(tmp_path, source_ohms) == pytest.approx(5.2e-12, rel=1e-3)
