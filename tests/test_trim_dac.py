@@ -1,6 +1,13 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
-from tools.trim_dac import corrections, dac_figures, settled_outputs
+from tools.trim_dac import carry, corrections, dac_figures, settled_outputs
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def outputs(offset, step, slope):
@@ -86,3 +93,67 @@ def test_settled_outputs_missing_half():
 def outputs_of(offset, step, slope):
     values = outputs(offset, step, slope)
     return {name: values[name] for name in ("y128low", "y128high", "y0", "y127", "y255")}
+
+
+# CARRY FROM CODES 127 AND 128
+
+def test_carry_known():
+    values = outputs(offset=300e-6, step=88e-6, slope=-5.0)
+    found = carry(values["xlow"], values["xhigh"], values["y128low"], values["y128high"], values["y127"])
+    assert found == pytest.approx(88e-6, rel=1e-9)
+    assert found == pytest.approx(dac_figures(corrections(**values))["carry_uv"] * 1e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("slope", [5.0, -5.0])
+def test_carry_sees_a_short_msb(slope):
+    # Code 128 adds 30 uV less than a step over code 127, whichever sign G1's slope has.
+    values = outputs(offset=100e-6, step=88e-6, slope=slope)
+    values["y128low"] -= slope * 30e-6
+    values["y128high"] -= slope * 30e-6
+    found = carry(values["xlow"], values["xhigh"], values["y128low"], values["y128high"], values["y127"])
+    assert found == pytest.approx(58e-6, rel=1e-9)
+
+
+def test_carry_of_a_reversed_dac_is_negative():
+    values = outputs(offset=0.0, step=-88e-6, slope=5.0)
+    assert carry(values["xlow"], values["xhigh"], values["y128low"], values["y128high"], values["y127"]) < 0
+
+
+def test_carry_flat_output_fails():
+    values = outputs(offset=0.0, step=88e-6, slope=5.0)
+    with pytest.raises(ValueError):
+        carry(values["xlow"], values["xhigh"], values["y128low"], values["y128low"], values["y127"])
+
+
+def run_carry_post(tmp_path, lines):
+    (tmp_path / "values.txt").write_text("\n".join(lines) + "\n")
+    return subprocess.run([sys.executable, str(ROOT / "bench" / "trim_carry_post.py")], cwd=ROOT, capture_output=True,
+                          text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, timeout=60)
+
+
+def carry_lines(drift127=0.0):
+    values = outputs(offset=300e-6, step=88e-6, slope=-5.0)
+    lines = [f"xlow_v = {values['xlow']!r}", f"xhigh_v = {values['xhigh']!r}"]
+    for name in ("y128low", "y128high", "y127"):
+        drift = drift127 if name == "y127" else 0.0
+        lines += [f"{name}_first_v = {values[name] + drift / 2!r}", f"{name}_second_v = {values[name] - drift / 2!r}"]
+    return lines
+
+
+def test_carry_post_prints_carry_and_settle(tmp_path):
+    # 20 uV between the halves at G1's output, a gain of 5, is 4 uV at the input.
+    done = run_carry_post(tmp_path, carry_lines(drift127=20e-6))
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["carry_uv"]) == pytest.approx(88.0, rel=1e-4)
+    assert float(figures["settle_uv"]) == pytest.approx(4.0, rel=1e-4)
+
+
+def test_carry_post_missing_code_fails(tmp_path):
+    lines = [line for line in carry_lines() if not line.startswith("y127_second_v")]
+    assert run_carry_post(tmp_path, lines).returncode != 0
+
+
+def test_carry_post_garbled_value_fails(tmp_path):
+    lines = [line.replace("=", "= nan0x") if line.startswith("y127_first_v") else line for line in carry_lines()]
+    assert run_carry_post(tmp_path, lines).returncode != 0

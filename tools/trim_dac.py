@@ -17,14 +17,25 @@ def settled_outputs(values, names, xlow, xhigh, low, high):
     return outputs, drift
 
 
-def corrections(xlow, xhigh, y128low, y128high, y0, y127, y255):
-    # CORRECTION AT EACH CODE
-    # A code's correction is the input it adds, the negative of the null input.
+def code128(xlow, xhigh, y128low, y128high):
+    """Slope of G1's averaged output against the input, and the null input, at code 128."""
     slope = (y128high - y128low) / (xhigh - xlow)
     if slope == 0:
         raise ValueError("G1 output does not follow the input")
-    null128 = interpolate_null(xlow, y128low, xhigh, y128high)
+    return slope, interpolate_null(xlow, y128low, xhigh, y128high)
+
+
+def corrections(xlow, xhigh, y128low, y128high, y0, y127, y255):
+    # CORRECTION AT EACH CODE
+    # A code's correction is the input it adds, the negative of the null input.
+    slope, null128 = code128(xlow, xhigh, y128low, y128high)
     return {0: y0 / slope, 127: y127 / slope, 128: -null128, 255: y255 / slope}
+
+
+def carry(xlow, xhigh, y128low, y128high, y127):
+    """Step from code 127 to 128 at the input, from code 128 at two inputs and code 127 at zero input."""
+    slope, null128 = code128(xlow, xhigh, y128low, y128high)
+    return -null128 - y127 / slope
 
 
 def dac_figures(correction):
