@@ -35,5 +35,6 @@ let ylow_second_v = $ylowb
 let yhigh_first_v = yhigha
 let yhigh_second_v = yhighb
 print xlow_v xhigh_v ylow_first_v ylow_second_v yhigh_first_v yhigh_second_v > values.txt
+shell sh $ROOT/bench/cpu_time.sh cpu_s.txt
 .endc
 .end

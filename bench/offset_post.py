@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tools.figures import read_values, emit
+from tools.figures import emit, read_values, simulation_cpu
 from tools.measure import interpolate_null
 from tools.trim_dac import settled_outputs
 
@@ -20,6 +20,7 @@ def main():
     # The null is the input that the trim must cancel, so the offset carries the opposite sign.
     null = interpolate_null(values["xlow_v"], outputs["ylow"], values["xhigh_v"], outputs["yhigh"])
     emit("offset_uv", -null, 1e6)
+    simulation_cpu(run / "cpu_s.txt")
 
 
 if __name__ == "__main__":

@@ -57,5 +57,6 @@ let y127_first_v = c127a
 let y127_second_v = c127b
 print xlow_v xhigh_v y128low_first_v y128low_second_v y128high_first_v y128high_second_v > values.txt
 print y127_first_v y127_second_v >> values.txt
+shell sh $ROOT/bench/cpu_time.sh cpu_s.txt
 .endc
 .end

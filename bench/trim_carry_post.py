@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tools.figures import read_values, emit
+from tools.figures import emit, read_values, simulation_cpu
 from tools.trim_dac import carry, settled_outputs
 
 CODES = ["y128low", "y128high", "y127"]
@@ -18,6 +18,7 @@ def main():
     emit("settle_uv", drift, 1e6)
     step = carry(values["xlow_v"], values["xhigh_v"], outputs["y128low"], outputs["y128high"], outputs["y127"])
     emit("carry_uv", step, 1e6)
+    simulation_cpu(run / "cpu_s.txt")
 
 
 if __name__ == "__main__":

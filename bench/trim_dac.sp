@@ -76,5 +76,6 @@ let y255_first_v = c255a
 let y255_second_v = c255b
 print xlow_v xhigh_v y128low_first_v y128low_second_v y128high_first_v y128high_second_v > values.txt
 print y0_first_v y0_second_v y127_first_v y127_second_v y255_first_v y255_second_v >> values.txt
+shell sh $ROOT/bench/cpu_time.sh cpu_s.txt
 .endc
 .end

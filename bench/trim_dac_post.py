@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tools.figures import read_values, emit
+from tools.figures import emit, read_values, simulation_cpu
 from tools.trim_dac import corrections, dac_figures, settled_outputs
 
 CODES = ["y128low", "y128high", "y0", "y127", "y255"]
@@ -19,6 +19,7 @@ def main():
     correction = corrections(values["xlow_v"], values["xhigh_v"], *(outputs[code] for code in CODES))
     for name, value in dac_figures(correction).items():
         emit(name, value)
+    simulation_cpu(run / "cpu_s.txt")
 
 
 if __name__ == "__main__":

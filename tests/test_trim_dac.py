@@ -125,8 +125,10 @@ def test_carry_flat_output_fails():
         carry(values["xlow"], values["xhigh"], values["y128low"], values["y128low"], values["y127"])
 
 
-def run_carry_post(tmp_path, lines):
+def run_carry_post(tmp_path, lines, cpu="77.5\n"):
     (tmp_path / "values.txt").write_text("\n".join(lines) + "\n")
+    if cpu is not None:
+        (tmp_path / "cpu_s.txt").write_text(cpu)
     return subprocess.run([sys.executable, str(ROOT / "bench" / "trim_carry_post.py")], cwd=ROOT, capture_output=True,
                           text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, timeout=60)
 
@@ -147,6 +149,11 @@ def test_carry_post_prints_carry_and_settle(tmp_path):
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert float(figures["carry_uv"]) == pytest.approx(88.0, rel=1e-4)
     assert float(figures["settle_uv"]) == pytest.approx(4.0, rel=1e-4)
+    assert done.stderr == "78 s CPU in the simulations\n"
+
+
+def test_carry_post_without_cpu_time_fails(tmp_path):
+    assert run_carry_post(tmp_path, carry_lines(), cpu=None).returncode != 0
 
 
 def test_carry_post_missing_code_fails(tmp_path):
