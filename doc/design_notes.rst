@@ -739,3 +739,147 @@ put the whole run near 140 minutes against CI's 120. Three cuts went in:
 
 Each of the first two stands in ``signoff/pending``. The README estimates the
 run at about 610 CPU-minutes from the runs named there.
+
+Drift points inside the trim run
+--------------------------------
+
+Every drift point used to be a trim run of its own, which measured its seed's
+blocks and DAC, searched at 27 C and 1.8 V and read the 27 C offset again
+before it read the one point it was for: 169 CPU-s of repeated work on seed 1
+at tt, 50 runs for 10 seeds. Each seed's run now does that work once and
+holds the code it found at five points, 27 C at 1.8 V and 0 and 85 C at 1.71
+and 1.89 V. Every point's deck is the run's own header with only ``.temp`` and
+``.param vdd`` changed, and each log echoes the temperature and supply that
+ngspice ran at, which the bench checks against the point it asked for. A run
+keeps at most two ngspice processes going, block decks included, and the first
+simulation that fails stops the other and fails the run. The block
+measurement takes its header, netlist, temperature and dvref as arguments, so
+no thread reads them from the environment that the run rewrites.
+
+The bench prints each point's offset (``offset_0c_1v71_uv`` and so on),
+``trimmed_uv``, ``drift_uv`` as the signed change of largest magnitude, and
+``settle_uv`` as the largest half-window difference over the five points,
+which the project row ``trim_settled`` holds at 5 uV.
+
+Seeds 1 and 2 at tt (``signoff sim ... trim --samples 2``, schematic blocks
+around the extracted core, int2 still loaded by 10 pF and 500 kohm) gave
+exactly the figures of the old structure, because the decks, the header
+lines, the mismatch draw and the search are the same:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Code
+     - Trimmed
+     - 0 C 1.71 V
+     - 0 C 1.89 V
+     - 85 C 1.71 V
+     - 85 C 1.89 V
+     - Drift
+     - Settle
+     - CPU
+   * - 1
+     - 129
+     - +40.7 uV
+     - +80.9 uV
+     - +9.8 uV
+     - +64.4 uV
+     - +58.7 uV
+     - +40.2 uV
+     - 0.85 uV
+     - 410 s
+   * - 2
+     - 137
+     - +36.3 uV
+     - +3.9 uV
+     - +17.2 uV
+     - +125.0 uV
+     - +282.7 uV
+     - +246.5 uV
+     - 4.64 uV
+     - 493 s
+
+A point deck costs 47 to 69 CPU-s and the work that a seed's points share
+130 to 155 CPU-s, so the bench falls from 50 runs (10,019 CPU-s in the last
+CI run) to 10 runs of about 410 to 555 CPU-s. Seed 2's worst drift still
+carries the loop-filter step control's error at 85 C and 1.89 V, about
++146 uV of the 246.5 uV (design review, finding 34), and its settle figure of
+4.6 uV sits close to the row's bound for the same reason.
+
+The preamp as int2's load
+-------------------------
+
+The offset, trim_dac, trim_carry and trim benches load int2 with the
+comparator's own preamp in place of an ideal 10 pF and 500 kohm, since while
+the latch is held the preamp is all that int2 sees. ``comparator_preamp`` in
+``ip/comparator.spice`` holds the preamp's bias diode, tail, cascode bias,
+pair, cascodes, loads and wire loads, and the comparator instantiates it ahead
+of its other devices, so no size and no mismatch draw changed:
+``comparator_offset`` gave identical figures with the old and new file on
+seeds 1 and 2 at tt. In the benches the preamp is biased from the bias block's
+ipre. The start state takes C2's extra load from the preamp itself, read in
+loop_start's AC run through 0 V sense sources in series with its gates
+(9.96 pF at tt).
+
+Each bench ran at tt without mismatch with each load (``signoff sim``, CPU of
+the ngspice run on a shared machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - int2's load
+     - Offset
+     - CPU
+     - Trim step
+     - Span
+     - Carry
+     - CPU
+   * - 10 pF and 500 kohm
+     - 52.56 uV
+     - 57 s
+     - 88.861 uV
+     - 11.329 mV
+     - 88.94 uV
+     - 122 s
+   * - preamp
+     - 52.34 uV
+     - 66 s
+     - 88.857 uV
+     - 11.329 mV
+     - 88.93 uV
+     - 126 s
+   * - whole comparator held in reset
+     - 51.89 uV
+     - 134 s
+     - 88.850 uV
+     - 11.327 mV
+     - 87.81 uV
+     - 306 s
+
+The preamp reads the offset 0.45 uV and the trim step 0.007 uV from the held
+comparator, inside the 1 uV and 0.1 uV that the stand-in may cost, at half
+the CPU or less. Side by side under the same load it costs 12% over the ideal
+elements in the offset bench (55 against 49 CPU-s) and 7% in trim_dac (114
+against 106 CPU-s). In the trim bench seed 1 trims to code 129 with either
+load (40.50 and 40.48 uV). Seed 2 lands on neighbouring codes, 137 with the
+preamp and 136 with the held comparator, because its model residuals of +52
+and -32 uV lie either side of the null.
+
+Note that the benches include the preamp from the schematic file, because a
+deck only receives the cells it instantiates by name. Once the comparator is
+drawn, its extracted preamp must be what loads int2 here.
+
+Carry and settling over seeds
+-----------------------------
+
+The project rows ``trim_carry`` and ``trim_dac_settled_seeds`` ran trim_dac
+at 20 mismatch seeds, each at codes 0, 127, 128 and 255, while the carry needs
+only 127 and 128. They now read ``trim_carry``, which runs code 128 at -1 and
++1 mV and code 127 at zero input with trim_dac's windows. On seed 1 at tt it
+gave the same carry as trim_dac (70.469 uV) in 78 CPU-s against 117 s, and on
+seed 2 82.757 against 82.756 uV in 94 against 147 CPU-s. Its settle figure
+covers its own three windows (0.86 against 1.13 uV over trim_dac's five on
+seed 1). Codes 0 and 255 stay held settled by ``trim_dac_settled`` at every
+corner, and ``trim_span`` and ``trim_step`` keep trim_dac's four codes at
+every corner. The swapped-MSB fault still reads a span of 0.07 mV at tt.
