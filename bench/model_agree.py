@@ -1,5 +1,4 @@
 import os
-import re
 import resource
 import signal
 import subprocess
@@ -21,6 +20,7 @@ from bench.decisions import report
 from tools.agreement import agreement_pct, control_vector, dither_pwl
 from tools.figures import emit, read_values
 from tools.measure import bitstream_mean, clock_bits, read_wrdata
+from tools.spice_log import check_log
 
 POINTS = {"m075": -0.75, "m025": -0.25, "zero": 0.0, "p025": 0.25, "p075": 0.75}  # share of full scale
 TS = 1 / 4.096e6
@@ -29,9 +29,6 @@ CLOCKS = 576  # SKIP settling clocks and a mean over 512, as in modulator_circui
 DITHER_DELAY = TS / 2 + 25e-9  # bit n comes 25 ns after the rising clk edge at (n - 1/2) TS
 DITHER_HIGH, DITHER_LOW = -1.0, 1.0  # rnd levels; rnd at or below zero drives dith high
 SIGNALS = 4  # bs, v1, v2, dith in bs.txt
-
-# A failed control command leaves ngspice's exit code at 0, so its log is read as well.
-LOG_ERRORS = re.compile(r"error|too many args|no such|not available|timestep too small|singular", re.IGNORECASE)
 
 running = set()
 lock = threading.Lock()
@@ -86,12 +83,6 @@ def simulate(folder):
     return wall
 
 
-def check_log(path):
-    for line in Path(path).read_text(errors="replace").splitlines():
-        if LOG_ERRORS.search(line):
-            raise RuntimeError(f"{path}: ngspice reported {line.strip()!r}")
-
-
 def simulate_all(folders, workers):
     pool = ThreadPoolExecutor(max_workers=workers)
     futures = {point: pool.submit(simulate, folder) for point, folder in folders.items()}
@@ -122,8 +113,9 @@ def read_circuit(folder):
         raise ValueError(f"{folder.name}: the deck's clock or window differs from the dither's")
     time_points, (bs, _, v2, _) = read_wrdata(folder / "bs.txt", SIGNALS)
     bits = clock_bits(time_points, bs, TS, SKIP, CLOCKS, values["supply_v"])
-    against = report(folder / "strobe.txt", folder / "strobes.txt", values["supply_v"], TS, f"_{folder.name}")
-    return values["vin_v"], bitstream_mean(bits), float(v2[0]), against
+    against, extra = report(folder / "strobe.txt", folder / "strobes.txt", values["supply_v"], TS, SKIP, CLOCKS,
+                            f"_{folder.name}")
+    return values["vin_v"], bitstream_mean(bits), float(v2[0]), against, extra
 
 
 # MODEL SIDE
@@ -178,10 +170,11 @@ def main():
     # left it, at G1's output. Bit n of the record is the decision at the falling clk edge n TS,
     # which acts in the phase 2 of the same clock, as the model's D[n] does on v1[n+1] and
     # v2[n+1]; bs lags d by half a clock only, so both windows are the same clocks.
-    model_means, circuit_means, shifts, against = {}, {}, [], 0
+    model_means, circuit_means, shifts, against, extra = {}, {}, [], 0, 0
     for point in POINTS:
-        vin, circuit_means[point], v2, point_against = read_circuit(folders[point])
+        vin, circuit_means[point], v2, point_against, point_extra = read_circuit(folders[point])
         against += point_against
+        extra += point_extra
         model_means[point] = model_mean(params, vin, dither, 0.0, v2)
         shifts.append(start_shift_counts(params, vin, dither, v2))
         print(f"{point}: vin {vin:g} V, int2 starts at {v2 * 1e3:.3f} mV, ngspice {walls[point]:.0f} s wall",
@@ -194,6 +187,7 @@ def main():
         emit(f"model_mean_{name}", model_means[name])
     emit("start_shift_counts", max(shifts))
     emit("decisions_against_preamp", against)
+    emit("extra_evaluations", extra)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"worst point {point}; {time.monotonic() - start:.0f} s wall, "
           f"{cpu.ru_utime + cpu.ru_stime:.0f} s CPU in the simulations", file=sys.stderr)

@@ -5,10 +5,7 @@
 * still passes through the bench's real-edge driver.
 .param vdiff={xin*fullscale}
 .include bench/modulator_circuit.spice
-
-* These circuits run without bench/strobe_steps.spice. With it each takes about three times as
-* long, and fifteen of them would take CI past its time limit; their decisions against the
-* preamp are still counted.
+.include bench/strobe_steps.spice
 .csparam vdiffc={vdiff}
 
 .control

@@ -24,7 +24,7 @@ def main():
     emit("mean_error_pct", mean_error_pct(measured, ideal))
 
     # DECISIONS AGAINST THE PREAMP
-    report(run / "strobe.txt", run / "strobes.txt", values["supply_v"], values["ts_s"])
+    report(run / "strobe.txt", run / "strobes.txt", values["supply_v"], values["ts_s"], values["nskip"], values["ncyc"])
 
 
 if __name__ == "__main__":

@@ -138,17 +138,21 @@ def write_record(folder, bits, ncyc=576, vin=0.15, v2_start=2e-3):
     write_strobes(folder, bits)
 
 
-def write_strobes(folder, bits, against=()):
-    """Strobes at the falling clk edges n TS, the preamp at +-2 mV with the bit, except where listed."""
+def write_strobes(folder, bits, against=(), extra=()):
+    """Strobes at the falling clk edges n TS, the preamp at +-2 mV with the bit, except where listed
+    as against; a second rising edge of evaluate 130 ns after the strobes listed as extra."""
     rows = [(0.0, 0.0, 0.0, 0.0, 0.0)]
     for n, bit in enumerate(bits[1:], start=1):
         level = 2e-3 if bit else -2e-3
         if n in against:
             level = -level
         decided = 1.8 if bit else 0.0
-        for offset, strobe, d in ((0.1e-9, 0.0, rows[-1][3]), (0.4e-9, 1.8, rows[-1][3]), (20e-9, 1.8, decided),
-                                  (60e-9, 0.0, decided)):
+        edges = [(0.1e-9, 0.0, rows[-1][3]), (0.4e-9, 1.8, rows[-1][3]), (20e-9, 1.8, decided), (60e-9, 0.0, decided)]
+        if n in extra:
+            edges += [(130e-9, 0.0, decided), (131e-9, 1.8, decided), (140e-9, 0.0, decided)]
+        for offset, strobe, d in edges:
             rows.append((n * TS + offset, strobe, level, d, level / 20))
+    rows.append((len(bits) * TS, *rows[-1][1:]))
     text = "\n".join(" ".join(f"{row[0]:.12e} {value:.6e}" for value in row[1:]) for row in rows)
     (folder / "strobe.txt").write_text(text + "\n")
 
@@ -158,19 +162,34 @@ def test_read_circuit_known_mean(tmp_path):
     bits[:64] = 1  # settling clocks, left out
     bits[64:64 + 384] = 1  # three quarters of the window high
     write_record(tmp_path, bits)
-    vin, mean, v2, against = model_agree.read_circuit(tmp_path)
+    vin, mean, v2, against, extra = model_agree.read_circuit(tmp_path)
     assert vin == 0.15
     assert mean == pytest.approx(0.5)
     assert v2 == pytest.approx(2e-3)
-    assert against == 0
+    assert (against, extra) == (0, 0)
 
 
 def test_read_circuit_counts_decisions_against(tmp_path):
+    # Clocks 5 and 63 settle, 64 and 575 are the window's ends.
     bits = np.zeros(576, dtype=int)
     bits[::3] = 1
     write_record(tmp_path, bits)
     write_strobes(tmp_path, bits, against=(5, 300))
+    assert model_agree.read_circuit(tmp_path)[3] == 1
+    write_strobes(tmp_path, bits, against=(63, 64, 575))
     assert model_agree.read_circuit(tmp_path)[3] == 2
+    write_strobes(tmp_path, bits, against=(5, 63))
+    assert model_agree.read_circuit(tmp_path)[3] == 0
+
+
+def test_read_circuit_counts_extra_evaluations(tmp_path):
+    bits = np.zeros(576, dtype=int)
+    bits[::2] = 1
+    write_record(tmp_path, bits)
+    write_strobes(tmp_path, bits, extra=(5, 7, 64, 500))
+    assert model_agree.read_circuit(tmp_path)[3:] == (0, 2)
+    write_strobes(tmp_path, bits, extra=(1, 63))
+    assert model_agree.read_circuit(tmp_path)[3:] == (0, 0)
 
 
 def test_read_circuit_missing_strobes(tmp_path):

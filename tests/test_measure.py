@@ -370,7 +370,7 @@ def strobe_record(preamp_levels, decisions, period=100.0):
 
 def test_strobe_decisions_rows():
     t, strobe, preamp, d, int2 = strobe_record([2e-3, -3e-3, 0.5e-3], [1, -1, -1])
-    rows, extra = strobe_decisions(t, strobe, preamp, d, int2, 1.8, 100.0, 30.0)
+    rows, extra = strobe_decisions(t, strobe, preamp, d, int2, 1.8, 100.0, 30.0, 0, 3)
     assert extra == 3
     assert rows[:, 0].tolist() == pytest.approx([10.0, 110.0, 210.0])
     assert rows[:, 1].tolist() == pytest.approx([1e-4, -1.5e-4, 0.25e-4])
@@ -381,27 +381,65 @@ def test_strobe_decisions_rows():
 def test_strobe_decisions_read_late_enough():
     # Read 5 after the strobe, d still holds the previous decision, so the first flip is missed.
     t, strobe, preamp, d, int2 = strobe_record([2e-3, -3e-3], [1, -1])
-    assert strobe_decisions(t, strobe, preamp, d, int2, 1.8, 100.0, 5.0)[0][:, 3].tolist() == [1, 1]
+    assert strobe_decisions(t, strobe, preamp, d, int2, 1.8, 100.0, 5.0, 0, 2)[0][:, 3].tolist() == [1, 1]
 
 
 def test_strobe_decisions_period_picks_the_clock_edge():
-    # With the period halved the glitches at 70 and 170 fall late in clocks of their own, and
-    # with a period of 65 the glitch at 70 opens its clock and the strobe at 110 is extra.
+    # With a period of 65 the glitch at 70 opens clock 1 and the strobe at 110 is its extra
+    # evaluation; the glitch at 170 lies in clock 2, outside the window.
     t, strobe, preamp, d, int2 = strobe_record([2e-3, -3e-3], [1, -1])
-    rows, extra = strobe_decisions(t, strobe, preamp, d, int2, 1.8, 50.0, 5.0)
-    assert extra == 2
-    assert rows[:, 0].tolist() == pytest.approx([10.0, 110.0])
-    rows, extra = strobe_decisions(t, strobe, preamp, d, int2, 1.8, 65.0, 5.0)
-    assert extra == 2
+    rows, extra = strobe_decisions(t, strobe, preamp, d, int2, 1.8, 65.0, 5.0, 0, 2)
+    assert extra == 1
     assert rows[:, 0].tolist() == pytest.approx([10.0, 70.0])
+
+
+def test_strobe_decisions_clock_without_strobe():
+    # With the period halved the glitches at 70 and 170 fall late in clocks 1 and 3, which have no strobe.
+    t, strobe, preamp, d, int2 = strobe_record([2e-3, -3e-3], [1, -1])
+    with pytest.raises(ValueError, match="strobes in clocks"):
+        strobe_decisions(t, strobe, preamp, d, int2, 1.8, 50.0, 5.0, 0, 4)
+    rows, extra = strobe_decisions(t, strobe, preamp, d, int2, 1.8, 50.0, 5.0, 2, 3)
+    assert rows[:, 0].tolist() == pytest.approx([110.0])
+    assert extra == 0
+
+
+def test_strobe_decisions_window():
+    # Clock 1 goes against 5 mV, clock 4 against 3 mV; every clock has one glitch.
+    levels = [2e-3, -5e-3, 2e-3, -2e-3, 3e-3, -2e-3]
+    decisions = [1, 1, 1, -1, -1, -1]
+    t, strobe, preamp, d, int2 = strobe_record(levels, decisions)
+    rows, extra = strobe_decisions(t, strobe, preamp, d, int2, 1.8, 100.0, 30.0, 2, 6)
+    assert rows[:, 0].tolist() == pytest.approx([210.0, 310.0, 410.0, 510.0])
+    assert extra == 4
+    assert decisions_against(rows, 1e-3) == (1, pytest.approx(3e-3))
+    rows, extra = strobe_decisions(t, strobe, preamp, d, int2, 1.8, 100.0, 30.0, 0, 3)
+    assert extra == 3
+    assert decisions_against(rows, 1e-3) == (1, pytest.approx(5e-3))
+    rows, extra = strobe_decisions(t, strobe, preamp, d, int2, 1.8, 100.0, 30.0, 0, 6)
+    assert extra == 6
+    assert decisions_against(rows, 1e-3) == (2, pytest.approx(5e-3))
+
+
+@pytest.mark.parametrize("first, last", [(3, 3), (4, 2), (-1, 2), (0.5, 2), (0, 7), (None, 2)])
+def test_strobe_decisions_bad_window(first, last):
+    t, strobe, preamp, d, int2 = strobe_record([2e-3] * 6, [1] * 6)
+    with pytest.raises(ValueError):
+        strobe_decisions(t, strobe, preamp, d, int2, 1.8, 100.0, 30.0, first, last)
+
+
+def test_strobe_decisions_record_ends_early():
+    t, strobe, preamp, d, int2 = strobe_record([2e-3] * 3, [1] * 3)
+    with pytest.raises(ValueError, match="ends"):
+        strobe_decisions(t, strobe, preamp, d, int2, 1.8, 100.0, 95.0, 0, 3)
+    assert len(strobe_decisions(t, strobe, preamp, d, int2, 1.8, 100.0, 95.0, 0, 2)[0]) == 2
 
 
 def test_strobe_decisions_no_strobe():
     t, strobe, preamp, d, int2 = strobe_record([2e-3], [1])
     with pytest.raises(ValueError):
-        strobe_decisions(t, np.zeros_like(strobe), preamp, d, int2, 1.8, 100.0, 30.0)
+        strobe_decisions(t, np.zeros_like(strobe), preamp, d, int2, 1.8, 100.0, 30.0, 0, 1)
     with pytest.raises(ValueError):
-        strobe_decisions(t, strobe, preamp[:-1], d, int2, 1.8, 100.0, 30.0)
+        strobe_decisions(t, strobe, preamp[:-1], d, int2, 1.8, 100.0, 30.0, 0, 1)
 
 
 def test_decisions_against_counts_sign_and_margin():

@@ -164,39 +164,51 @@ def rising_crossings(t, v, level):
 
 # DECISIONS
 
-def strobe_decisions(t, strobe, preamp, d, int2, supply, period, read_delay):
-    """One row a clock: the strobe's time, int2 and the preamp's differential output there, and the decision.
+def strobe_decisions(t, strobe, preamp, d, int2, supply, period, read_delay, first, last):
+    """One row a clock from first to last - 1: the strobe's time, int2 and the preamp's differential
+    output there, and the decision.
 
     The strobe of clock k is the first rising crossing of the latch's evaluate node through half
-    the supply within a quarter period after k period. Any other crossing is an extra evaluation,
-    counted and returned beside the rows. The decision is d read read_delay after the strobe,
-    high for +1.
+    the supply within a quarter period after k period. Any other crossing in those clocks is an
+    extra evaluation, counted and returned beside the rows. The decision is d read read_delay after
+    the strobe, high for +1. Every clock of the window must have its strobe and its decision.
     """
     t = _array(t, "t")
     supply = _scalar(supply, "supply", positive=True)
     period = _scalar(period, "period", positive=True)
     read_delay = _scalar(read_delay, "read_delay", positive=True)
+    first, last = _clock_window(first, last)
     for name, values in (("preamp", preamp), ("d", d), ("int2", int2)):
         if _array(values, name).shape != t.shape:
             raise ValueError(f"t and {name} differ in length")
     crossings = rising_crossings(t, strobe, supply / 2)
     clocks = np.floor(crossings / period)
     early = crossings - clocks * period < period / 4
-    first = early & np.append(True, clocks[1:] != clocks[:-1])
-    times = crossings[first]
-    times = times[times + read_delay <= t[-1]]
-    if times.size == 0:
-        raise ValueError("strobe: no rising edge with a decision after it")
-    extra = int(np.count_nonzero(~first))
+    opening = early & np.append(True, clocks[1:] != clocks[:-1])
+    counted = (clocks >= first) & (clocks < last)
+    times = crossings[opening & counted]
+    if times.size != last - first:
+        raise ValueError(f"strobe: {times.size} strobes in clocks {first} to {last - 1}, expected {last - first}")
+    if times[-1] + read_delay > t[-1]:
+        raise ValueError("strobe: the record ends before the last decision")
+    extra = int(np.count_nonzero(~opening & counted))
     decisions = np.where(sample_at(t, d, times + read_delay) > supply / 2, 1, -1)
     rows = np.column_stack((times, sample_at(t, int2, times), sample_at(t, preamp, times), decisions))
     return rows, extra
 
 
-def read_strobes(path, supply, period, read_delay):
-    """Strobe rows and extra evaluations from a wrdata file of evaluate, the preamp's output, d and int2."""
+def read_strobes(path, supply, period, read_delay, first, last):
+    """Strobe rows and extra evaluations of clocks first to last - 1 from a wrdata file of evaluate,
+    the preamp's output, d and int2."""
     t, (strobe, preamp, d, int2) = read_wrdata(path, 4)
-    return strobe_decisions(t, strobe, preamp, d, int2, supply, period, read_delay)
+    return strobe_decisions(t, strobe, preamp, d, int2, supply, period, read_delay, first, last)
+
+
+def _clock_window(first, last):
+    first, last = _scalar(first, "first"), _scalar(last, "last")
+    if first != int(first) or last != int(last) or not 0 <= first < last:
+        raise ValueError("first and last: whole clocks with 0 <= first < last")
+    return int(first), int(last)
 
 
 def decisions_against(strobes, margin):
