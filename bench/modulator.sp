@@ -39,5 +39,6 @@ let nskip = nskipc
 let ncyc = ncycc
 let supply_v = vddc
 print r1_ohm cf1_f vin_v ts_s dvref_v nskip ncyc supply_v > values.txt
+shell sh $ROOT/bench/cpu_time.sh cpu_s.txt
 .endc
 .end

@@ -5,7 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from bench.decisions import report
-from tools.figures import read_values, emit
+from tools.figures import emit, read_values, simulation_cpu
 from tools.measure import read_wrdata, clock_bits, bitstream_mean, ideal_mean, mean_error_pct
 
 
@@ -25,6 +25,7 @@ def main():
 
     # DECISIONS AGAINST THE PREAMP
     report(run / "strobe.txt", run / "strobes.txt", values["supply_v"], values["ts_s"], values["nskip"], values["ncyc"])
+    simulation_cpu(run / "cpu_s.txt")
 
 
 if __name__ == "__main__":
