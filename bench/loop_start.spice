@@ -131,10 +131,12 @@ if nshotc > 0
 
   * The two errors differ by a few uV in a clean run. A solver glitch in a window shows as a
   * larger spread (84 uV at 85 C on one seed), and then int1 starts uncorrected and settles long.
+  * 128 clocks, about two of int1's time constants, left 26 uV between the window's halves on
+  * seed 2 at 85 C and 1.89 V with the preamp as int2's load; 256 left 0.8 uV.
   let spread = abs($errhigh - $errlow)
   if spread > 15e-6
-    set settle = 128
-    echo "loop_start: the drift runs disagree, int1 starts uncorrected and settles for 128 clocks"
+    set settle = 256
+    echo "loop_start: the drift runs disagree, int1 starts uncorrected and settles for 256 clocks"
   else
     alterparam fixzero = $fixzero
     alterparam fixslope = $fixslope
