@@ -883,3 +883,123 @@ covers its own three windows (0.86 against 1.13 uV over trim_dac's five on
 seed 1). Codes 0 and 255 stay held settled by ``trim_dac_settled`` at every
 corner, and ``trim_span`` and ``trim_step`` keep trim_dac's four codes at
 every corner. The swapped-MSB fault still reads a span of 0.07 mV at tt.
+
+Strobe breakpoint gap
+---------------------
+
+We chose the gap of the strobe breakpoints at ss_cold, where the latch is
+slowest. Two full modulator runs at quarter scale (576 clocks, ``signoff
+sim``, no mismatch, breakpoints from clock 1, window closing at 17 ns) ran
+side by side on a shared machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Breakpoints
+     - CPU
+     - Against the preamp
+     - Extra evaluations
+     - Mean
+     - Mean error
+   * - every 200 ps from 3 to 11 ns, then 400 ps to 17.4 ns
+     - 1495 s
+     - 0
+     - 1 (clock 500)
+     - 0.13281
+     - 0.127 %FS
+   * - every 400 ps from 3 to 17 ns
+     - 1203 s
+     - 0
+     - 1 (clock 500)
+     - 0.13281
+     - 0.127 %FS
+
+The two bitstreams are equal clock by clock (0 of 575 bits differ), int1's
+swing is 54.38 mVpp in both and power differs by 5 nW. The 400 ps gap saves
+20% of the CPU, so every whole-circuit bench now uses it, model_agree's
+circuits included. The 400 ps run also showed extra evaluations at clocks 5
+and 7, both in the settling clocks. The window's end stays at 17 ns until the
+comparator redesign sets it from its own slowest decision.
+
+Settling clocks without breakpoints
+-----------------------------------
+
+The 64 settling clocks enter no figure, so the breakpoints start at the
+strobe of clock ``nskip``, and decisions against the preamp and extra
+evaluations are counted over clocks 64 to 575 only. A counted clock without a
+strobe now fails the bench, where the last strobe of a short record used to
+be dropped. Two modulator runs at tt, quarter scale, side by side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Breakpoints from
+     - CPU
+     - Against the preamp
+     - Extra evaluations
+     - Mean
+     - Mean error
+   * - clock 1
+     - 1167 s
+     - 1 (1.11 mV, the kick)
+     - 0
+     - 0.16406
+     - 0.45 %FS
+   * - clock 64
+     - 1104 s
+     - 0
+     - 0
+     - 0.16797
+     - 0.06 %FS
+
+Without breakpoints the solver takes 10 decisions against the preamp (up to
+38.4 mV) in the settling clocks. They change the state at clock 64, so the
+counted bitstreams differ in 187 of 512 bits while the means differ by one
+count. The saving, about 5%, is small against the scatter of CPU time on a
+shared machine.
+
+full_scale as two processes
+---------------------------
+
+The full_scale bench is a command bench (``bench/full_scale.py``) that runs
+the 0.6 and 0.3 of full scale transients as two ngspice processes at once,
+and the first failure stops the other. At ff_hot both took 790 s of wall
+time and 1582 CPU-s together, with means of 0.80859 and 0.39844,
+``full_scale_error_pct`` 1.17 %FS (0.78 %FS before), no decision against the
+preamp and one extra evaluation. Three things changed at once: the 400 ps
+gap, no breakpoints while settling, and the half-scale run starting fresh in
+its own process rather than after a reset of the full-scale run. They were
+not run apart, so which one moved the figure is open. The half-scale mean
+moved by one count in 512.
+
+model_agree with every decision resolved
+----------------------------------------
+
+model_agree's fifteen circuits now carry the strobe breakpoints. At ss_cold,
+four circuits at a time, it gave an agreement of 0.78 %FS (worst point
++0.25 of full scale, circuit 0.13281 against model 0.12500), no decision
+against the preamp and 4 extra evaluations over its five circuits. Each
+circuit took 1019 to 1221 CPU-s against about 400 s without breakpoints, and
+the run 5436 CPU-s. Its means, circuit against model:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Circuit
+     - Model
+   * - -0.75
+     - -0.38281
+     - -0.38281
+   * - -0.25
+     - -0.12500
+     - -0.12891
+   * - 0
+     - 0
+     - 0
+   * - +0.25
+     - +0.13281
+     - +0.12500
+   * - +0.75
+     - +0.37891
+     - +0.37891
