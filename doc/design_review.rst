@@ -274,3 +274,133 @@ mode; each of them stands in ``signoff/pending`` until its covering run exists.
      - medium
      - Not built yet. A coefficient set chosen per corner from k1.
      - To come: a ``model_mash`` bench with the mode
+
+After the first bench pass
+--------------------------
+
+The fourth reading ran a clean-clone CI of the bench pass and 80-clock
+whole-circuit runs at tt on one thread with the extracted core, and read
+evaluate and the preamp's outputs around each strobe. One reviewer then read
+the changed plan against its own budgets. Findings 24, 25, 32 and 33 wait for
+the comparator redesign and stand in ``signoff/pending`` until its runs
+exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The comparator evaluates again at the rising clk edge: evaluate is
+       NOR(clkbuf, done) and done is NOR(clkbuf, doneb), so as clkbuf rises
+       through its weak buffer done falls first and evaluate pulses to 1.28
+       and 1.44 V at clocks 5 and 7 of an 80-clock run at tt, at the edge
+       where the bitstream flop captures d.
+     - high
+     - Not built yet. done is to be released from a clock that arrives after
+       evaluate is held low, with no pulse above 0.2 V at either clk edge.
+     - ``extra_evaluations``, now printed by every whole-circuit bench over
+       the counted clocks; a row at zero comes with the redesign
+       (``comparator_extra_evaluations`` in ``signoff/pending``)
+   * - The StrongARM's kick decides small inputs: within 2 ns of the strobe
+       the preamp's outputs move by about 1.3 mV toward and through zero,
+       because the 64/1 latch pair's charge lands on 225 kohm loads, so one
+       decision at tt (1.21 mV) and one at ff_hot (1.08 mV) went against the
+       preamp in CI with every step resolved.
+     - medium
+     - Not built yet. Lower-impedance preamp outputs, a smaller latch pair or
+       neutralisation in the redesign, with the kick printed by the block deck
+       and carried by the model.
+     - ``decisions_against_preamp`` at every corner (listed in
+       ``signoff/pending`` while the kick decides); ``model_decisions`` with
+       the redesign
+   * - Every drift run repeated its seed's block decks, DAC deck, search and
+       27 C offset, 169 CPU-s on seed 1 at tt, so the trim bench was about
+       45% of CI's CPU.
+     - high
+     - Each trim run finds its code once at 27 C and 1.8 V and holds it at
+       27 C and 1.8 V and at 0 and 85 C at 1.71 and 1.89 V, two ngspice
+       processes at a time; a point that fails to simulate fails the run. 10
+       runs in place of 50, each 529 to 757 CPU-s at tt with the machine
+       loaded.
+     - ``offset_trimmed``, ``offset_drift`` and ``trim_settled`` on the
+       ``trim`` bench; ``tests/test_trim_points.py`` (the five decks differ
+       only in their temperature and supply, the worst point in either
+       order, a failing point)
+   * - Step control at the strobe: breakpoints every 200 ps to 11 ns and
+       400 ps to 17 ns resolve every decision, 400 ps throughout gave the same
+       bitstream at tt, no breakpoints took 9 of 79 decisions against the
+       preamp, and copies of the latch's difference on capacitors do not
+       replace breakpoints. model_agree's circuits ran without them.
+     - medium
+     - The gap was chosen at ss_cold, where the latch is slowest: 400 ps
+       throughout gave the same bitstream as the old window, 0 of 575 bits
+       apart, for 20% less CPU. Every whole-circuit bench, model_agree's
+       fifteen circuits included, carries it from the first counted clock.
+     - ``decisions_against_preamp`` and ``extra_evaluations`` printed by
+       ``modulator``, ``full_scale`` and ``model_agree``; ``model_agreement``
+       on those runs; the ss_cold pair in the design notes
+   * - CI sat at 6,776 s of its 7,200 s limit after model_agree's
+       breakpoints and the loop-filter benches' comparator were cut, and no
+       bench structure with the specification's whole-circuit runs fits two
+       cores.
+     - high
+     - Every landing's clean-clone run must end inside 4,200 s on 8 cores
+       and aims at 3,600 s. The trim restructure, the 400 ps gap, settling
+       clocks without breakpoints, full_scale's two transients as two
+       processes and a carry bench at two codes pay for the breakpoints and
+       the preamp load. The two-core figure is recorded from the CPU time,
+       with no bound.
+     - The per-bench table of the clean-clone run in the README, written by
+       ``tools/run_times.py`` from the run's own folders; ``ci_time`` in
+       ``signoff/pending`` while 3,600 s is missed
+   * - Sixty minutes does not hold with the levers named: the project's
+       576-clock runs with 200 ps breakpoints took 2.2 CPU-s a clock, and the
+       held comparator cost 75 to 102% a run, not 40%.
+     - high
+     - The budget is measured, not estimated: every deck prints its own
+       simulation's CPU, and the README's table comes from the final run's
+       folders. The loop-filter benches carry the preamp alone, which is what
+       loads int2 while the latch is held (12% over the ideal elements, half
+       the held comparator's cost). full_scale starts its transients together.
+     - The README's per-bench table; the held-comparator comparison in the
+       design notes
+   * - The later work is bounded by a run that may not exist: the bench work
+       could land near 100 minutes, after which the comparator and the drawn
+       blocks could never land.
+     - high
+     - One fixed bound for every landing, 4,200 s on a clean clone measured
+       by its developers, with each work item's share stated.
+     - The clean-clone run recorded in the README at each landing
+   * - Five parallel points in each trim run fight signoff's own parallelism,
+       a failed point fails the run only after the others finish, the block
+       measurement reads a header from an environment that the run rewrites,
+       and no row holds trim.settle_uv.
+     - medium
+     - At most two ngspice processes a trim run, the first failure stops the
+       other, each point's deck is the run's own header with only its
+       ``.temp`` and ``.param vdd`` lines changed and its log echoes what
+       ngspice ran at, the block measurement takes its header as an argument,
+       and the trim bench's time limit comes from a run under load.
+     - Project row ``trim_settled`` (5 uV, 10 seeds);
+       ``tests/test_trim_points.py``
+   * - The strobe window was fixed before the comparator that it must
+       resolve: a decision slower than 17 ns at ss_cold would regenerate past
+       it, and extra evaluations at the rising clk edge are counted on steps
+       that the solver chooses.
+     - medium
+     - Not built yet. The redesign sets the window's end from its own
+       slowest decision at ss_cold and the crossed corners, reads the kick
+       over the same window and adds breakpoints across the rising clk edge.
+     - To come with the comparator's rows
+   * - A clocked deck as short as the six-bit dither sequence holds zero or
+       one chop edge, so it cannot read the leak or the offset of a chopped
+       preamp.
+     - medium
+     - Not built yet. The clocked deck runs at least one whole chop period
+       after it settles, with the dither sequence repeated, and takes the
+       leak and the offset as means over whole periods.
+     - To come: the clocked comparator deck
+       (``comparator_cancellation_bounds`` in ``signoff/pending``)
