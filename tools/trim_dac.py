@@ -1,4 +1,6 @@
+from tools.figures import read_values
 from tools.measure import interpolate_null
+
 
 def settled_outputs(values, names, xlow, xhigh, low, high):
     """G1's averaged output for each name, from the halves NAME_first_v and NAME_second_v,
@@ -15,6 +17,15 @@ def settled_outputs(values, names, xlow, xhigh, low, high):
     outputs = {name: whole(name) for name in names}
     drift = max(abs(values[f"{name}_first_v"] - values[f"{name}_second_v"]) / abs(slope) for name in names)
     return outputs, drift
+
+
+def read_codes(path, codes):
+    """The two inputs, G1's settled output at each code and the halves' largest difference at the
+    input, from a deck's values file with code 128 at both inputs as y128low and y128high."""
+    halves = [f"{code}_{half}_v" for code in codes for half in ("first", "second")]
+    values = read_values(path, ["xlow_v", "xhigh_v"] + halves)
+    outputs, drift = settled_outputs(values, codes, values["xlow_v"], values["xhigh_v"], "y128low", "y128high")
+    return values["xlow_v"], values["xhigh_v"], outputs, drift
 
 
 def code128(xlow, xhigh, y128low, y128high):
