@@ -73,7 +73,7 @@ def test_shot_finds_the_periodic_state(tmp_path, start_mv):
 def test_disagreeing_drift_runs_leave_the_start_and_settle_long(tmp_path):
     # Opposite kicks at the two inputs look like a solver glitch; the start must stay as computed.
     values, log = run_shot(tmp_path, 0.0, kick_mv=1.0, kick_follows_input=True)
-    assert values["settle"] == 128, log
+    assert values["settle"] == 256, log
     assert "uncorrected" in log
 
 
