@@ -5,7 +5,11 @@
 * still passes through the bench's real-edge driver.
 .param vdiff={xin*fullscale}
 .include bench/modulator_circuit.spice
-.include bench/strobe_steps.spice
+
+* These circuits run without bench/strobe_steps.spice unless model_agree.py adds it (make
+* agree_resolved). With it each took about 1100 CPU-s against about 360, and the fifteen of
+* them put a clean-clone CI run near 80 minutes on 8 cores, so the solver may still take
+* some of their decisions; they are counted and printed.
 .csparam vdiffc={vdiff}
 
 .control
