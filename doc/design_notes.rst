@@ -1003,3 +1003,74 @@ the run 5436 CPU-s. Its means, circuit against model:
    * - +0.75
      - +0.37891
      - +0.37891
+
+CI time with every decision resolved
+------------------------------------
+
+The first clean-clone run of this tree carried the strobe breakpoints in
+model_agree's fifteen circuits too. It was stopped 48 minutes into the dsm
+configuration, because its course put the whole run near 80 minutes on
+8 cores, over the 4,200 s that a landing must keep. By then the runs that had
+finished had used, by their own CPU lines:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU s
+   * - trim
+     - 10
+     - 6469 (592 to 863 a run)
+   * - modulator
+     - 3
+     - 3704 (1188 to 1278 a run)
+   * - offset
+     - 20
+     - 1348
+   * - model_sndr
+     - 3
+     - 475
+   * - trim_dac
+     - 3
+     - 462
+   * - trim_carry
+     - 7 of 20
+     - 841
+
+model_agree's fifteen circuits had then run 17 minutes of wall time each,
+sharing the machine with about twenty other processes, and had used 6.0 to
+6.7 CPU-minutes each, about a third of the 1100 CPU-s that one circuit takes
+with breakpoints (1019 to 1221 CPU-s at ss_cold in a run of its own, against
+about 360 without). With them model_agree alone is about 275 CPU-minutes of a
+run near 560, so the circuits went back to the solver's own steps at the
+strobe for CI. ``make agree_resolved`` runs them with the breakpoints, and
+``model_agree_strobe_steps`` stands in ``signoff/pending`` with these figures.
+
+The stopped run also showed how far the 512-cycle window's start moves the
+quarter-scale mean at ss_cold: with no breakpoints in the 64 settling clocks
+the mean read 0.11719 (1.69 %FS from ideal) where a run with breakpoints from
+clock 1 read 0.13281 (0.13 %FS). The settling clocks' own decisions are
+partly the solver's, which leaves int1 elsewhere at clock 64, and int1 swung
+69.7 mVpp in that run against 54.4 mVpp. Eight counts in 512 is the window's
+own scatter, C1 dV1/(N Cf1 dVref), at that swing, not a change of the
+circuit. The row holds at 2 %FS, but the window term of the budget (0.3 %FS
+for a 15 mVpp ripple) is too small for the swing that the loop shows.
+
+Trimmed offset and drift on the new structure
+---------------------------------------------
+
+With the preamp as int2's load and the five points in one run, the trim bench
+over seeds 1 to 10 at tt (clean-clone run, extracted core) read a trimmed
+offset of -47.4 to +51.5 uV and a drift of -97.2 to +235.8 uV, against
+-18.9 to +51.8 uV and -97.4 to +246.5 uV in the last CI run. Seed 6 moved
+from its old figure to -47.4 uV at code 125: the preamp changed the seed's
+model residual by a few microvolts, and where the residual sits near half a
+step either side of the null the search lands on the neighbouring code, as
+seed 2 did between the preamp and the held comparator. The worst drift is
+still seed 2 at 85 C and 1.89 V, where the loop-filter benches' step control
+misreads the offset by about +130 uV (``loop_filter_step_control`` in
+``signoff/pending``). Its drift runs disagreed there, so the point settles
+from an uncorrected start for 256 clocks (1.0 uV between the window's
+halves). With 128 clocks it had read 26 uV between the halves, which the
+``trim_settled`` row would have failed.
