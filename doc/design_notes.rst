@@ -1063,13 +1063,14 @@ Trimmed offset and drift on the new structure
 With the preamp as int2's load and the five points in one run, the trim bench
 over seeds 1 to 10 at tt (clean-clone run, extracted core) read a trimmed
 offset of -47.4 to +51.5 uV and a drift of -97.2 to +235.8 uV, against
--18.9 to +51.8 uV and -97.4 to +246.5 uV in the last CI run. Seed 6 moved
-from its old figure to -47.4 uV at code 125: the preamp changed the seed's
-model residual by a few microvolts, and where the residual sits near half a
-step either side of the null the search lands on the neighbouring code, as
-seed 2 did between the preamp and the held comparator. The worst drift is
-still seed 2 at 85 C and 1.89 V, where the loop-filter benches' step control
-misreads the offset by about +130 uV (``loop_filter_step_control`` in
+-18.9 to +51.8 uV and -97.4 to +246.5 uV in the last CI run. Seed 6 now
+trims to -47.4 uV at code 125, below the old range. Its run was not repeated
+with the old load, so whether its code moved is not known; a residual near
+half a step either side of the null lets the search land on the neighbouring
+code, as seed 2 did between the preamp and the held comparator. The worst
+drift is still seed 2 at 85 C and 1.89 V, where the loop-filter benches' step
+control reads the offset at +271.9 uV against +136.3 uV at reltol 1e-5
+(``loop_filter_step_control`` in
 ``signoff/pending``). Its drift runs disagreed there, so the point settles
 from an uncorrected start for 256 clocks (1.0 uV between the window's
 halves). With 128 clocks it had read 26 uV between the halves, which the
