@@ -337,11 +337,14 @@ exist.
      - medium
      - The gap was chosen at ss_cold, where the latch is slowest: 400 ps
        throughout gave the same bitstream as the old window, 0 of 575 bits
-       apart, for 20% less CPU. Every whole-circuit bench, model_agree's
-       fifteen circuits included, carries it from the first counted clock.
+       apart, for 20% less CPU. The modulator and full_scale benches carry
+       it from the first counted clock. model_agree's fifteen circuits carry
+       it only in ``make agree_resolved`` (0.78 %FS at ss_cold, no decision
+       against the preamp): with it each took about 1100 CPU-s against 360,
+       and a clean-clone CI run was on course for about 80 minutes.
      - ``decisions_against_preamp`` and ``extra_evaluations`` printed by
-       ``modulator``, ``full_scale`` and ``model_agree``; ``model_agreement``
-       on those runs; the ss_cold pair in the design notes
+       ``modulator``, ``full_scale`` and ``model_agree``; the ss_cold pair in
+       the design notes; ``model_agree_strobe_steps`` in ``signoff/pending``
    * - CI sat at 6,776 s of its 7,200 s limit after model_agree's
        breakpoints and the loop-filter benches' comparator were cut, and no
        bench structure with the specification's whole-circuit runs fits two
@@ -350,9 +353,10 @@ exist.
      - Every landing's clean-clone run must end inside 4,200 s on 8 cores
        and aims at 3,600 s. The trim restructure, the 400 ps gap, settling
        clocks without breakpoints, full_scale's two transients as two
-       processes and a carry bench at two codes pay for the breakpoints and
-       the preamp load. The two-core figure is recorded from the CPU time,
-       with no bound.
+       processes and a carry bench at two codes pay for the preamp load and
+       for the breakpoints of the modulator and full_scale benches, but not
+       for model_agree's (about 185 CPU-minutes more). The two-core figure is
+       recorded from the CPU time, with no bound.
      - The per-bench table of the clean-clone run in the README, written by
        ``tools/run_times.py`` from the run's own folders; ``ci_time`` in
        ``signoff/pending`` while 3,600 s is missed
