@@ -30,6 +30,7 @@ CLOCKS = 576  # SKIP settling clocks and a mean over 512, as in modulator_circui
 DITHER_DELAY = TS / 2 + 25e-9  # bit n comes 25 ns after the rising clk edge at (n - 1/2) TS
 DITHER_HIGH, DITHER_LOW = -1.0, 1.0  # rnd levels; rnd at or below zero drives dith high
 SIGNALS = 4  # bs, v1, v2, dith in bs.txt
+NICENESS = 10
 
 running = set()
 lock = threading.Lock()
@@ -70,8 +71,10 @@ def simulate(folder):
     with open(folder / "ngspice.log", "w") as log, lock:
         if stopping.is_set():
             raise RuntimeError(f"{folder.name}: not started, another run failed")
+        # The five circuits run at a lower priority than signoff's other runs, so that a long run
+        # started late, such as full_scale's, is not slowed to a fifth of a core and left alone at the end.
         process = subprocess.Popen(["ngspice", "-b", "agree.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                   stdin=subprocess.DEVNULL)
+                                   stdin=subprocess.DEVNULL, preexec_fn=lambda: os.nice(NICENESS))
         running.add(process)
     try:
         code = process.wait()
