@@ -122,7 +122,7 @@ worst corner of tt, ss_cold (ss, 1.71 V, 0 C, high R and C) and ff_hot (ff,
      - Source
    * - SNDR in 4 kHz, -6 dBFS 1 kHz tone
      - at least 72 dB
-     - 82.8 dB (85.8 tt, 86.7 ss_cold)
+     - 83.8 dB (85.5 tt, 85.9 ss_cold)
      - model, ff_hot
    * - Peak SNDR
      -
@@ -130,19 +130,19 @@ worst corner of tt, ss_cold (ss, 1.71 V, 0 C, high R and C) and ff_hot (ff,
      - model, ss_cold
    * - Swing at G1's input, -6 dBFS tone
      - at most 80 mVpp
-     - 65.0 mVpp
+     - 66.4 mVpp
      - model, ff_hot
    * - Mean error at quarter-scale DC against R1 and Cf1
      - at most 2 %FS
-     - 1.23 %FS
-     - extracted, tt
+     - 1.69 %FS (0.06 tt)
+     - extracted, ss_cold
    * - Model mean against transistors, 0 to 3/4 scale
      - at most 2 %FS
      - 1.17 %FS
-     - model and extracted, ff_hot
+     - model and extracted, ff_hot, decisions partly the solver's
    * - Input noise, 1 Hz to 4 kHz, 85 C
      - at most 8 uVrms
-     - 6.28 uVrms
+     - 6.33 uVrms
      - extracted, .noise estimate, ss_cold
    * - Untrimmed offset
      - sigma at most 2 mV
@@ -150,36 +150,38 @@ worst corner of tt, ss_cold (ss, 1.71 V, 0 C, high R and C) and ff_hot (ff,
      - extracted, 20 seeds
    * - Trim span at the input
      - at least 10 mV
-     - 10.10 mV
+     - 10.11 mV
      - extracted, ff_hot, 27 C
    * - Trim step at the input
      - 60 to 100 uV
-     - 79.3 to 99.0 uV
+     - 79.4 to 99.1 uV
      - extracted, 27 C
    * - Offset after trim, 27 C and 1.8 V
      - within +-150 uV
-     - -19 to +52 uV over 10 seeds
+     - -47 to +52 uV over 10 seeds
      - extracted, trim bench
    * - Change of the trimmed offset over supply and temperature
      - at most 1 mV
-     - -81 to +234 uV over 10 seeds
+     - -97 to +236 uV over 10 seeds
      - extracted, trim bench
    * - Analog power with the reference charge
      - at most 130 uW
-     - 56.2 uW
+     - 56.1 uW
      - extracted, tt
    * - Core area (R1, G1, trim DAC)
      -
      - 0.130 mm2
      - layout
 
-The mean error, power and trimmed offset come from the clean-clone run that
-was stopped on its time (README), with every decision of the whole circuit
-resolved at the strobe; the other figures come from the last finished CI run,
-except the peak SNDR, which comes from ``make plots``. The README names the
-run of each figure. The trimmed offset and its drift are over seeds 1 to 10 at tt,
-the drift over 0 and 85 C and 1.71 and 1.89 V with the code found at 27 C and
-1.8 V.
+Every figure except the peak SNDR comes from one clean-clone CI run (README),
+in which each decision of the modulator bench was resolved at the strobe; the
+peak SNDR comes from ``make plots``. The model agreement was read on circuits
+whose comparator decisions the solver could still take (README). The trimmed
+offset and its drift are over seeds 1 to 10 at tt, the drift over 0 and 85 C
+at 1.71 and 1.89 V with the code found at 27 C and 1.8 V. The worst drift
+(seed 2 at 85 C and 1.89 V) carries a numerical error of the loop-filter
+benches of about +136 uV; at reltol 1e-5 that point's drift reads about
++100 uV.
 
 .. figure:: spectrum.png
 

@@ -30,112 +30,82 @@ block decks at the same corner on that netlist. Items still open are listed
 in `signoff/pending`, which every run prints. Only `SIGNOFF PASS` is signed
 off.
 
-The last clean-clone CI run that finished was the one of the model and trim
-build (SIGNOFF PASS on both configurations, 4344 s). The tree since then
-resolves every decision of the whole circuit at the strobe, and a clean-clone
-run of it was stopped after 57 minutes of the dsm configuration, on course for
-about 140 minutes, over CI's limit. The tree was then cut to fit (model_agree
-without the strobe breakpoints, the loop-filter benches without the held
-comparator, a cheaper comparator deck). Its own clean-clone run (commit
-48dc942) passed pytest and `signoff/core.toml` and had run 50 minutes of the
-dsm configuration (the modulator, offset, trim and model_sndr runs and three of trim_dac's) when it
-had to be stopped unfinished. Each figure below names the run that gave it:
-"CI-final" is that run, "CI-stopped" the first one (commit 4119995), "sim" a
-`signoff sim` run of the final tree, and "CI-last" the last finished CI run,
-for rows whose benches did not change in a way that moves them.
+Every figure below comes from the clean-clone CI run of commit 4389455
+("CI-2", `bash .ci/run` beside the shared folder with an empty HOME, 8 cores,
+nothing else running). It ended SIGNOFF PASS on `signoff/core.toml` and
+SIGNOFF OPEN on `signoff/dsm.toml` with only `decisions_against_preamp`
+open, in 4439 s. Its last step, the time table, failed on a folder that holds
+no runs, so the run exited non-zero; the commits after it mend that and run
+the two configurations and pytest side by side, and change no bench, circuit
+or figure. Their own clean-clone run is recorded under CI time below.
 
-| Row | Limit | Figure | Where | Run | Status |
-|---|---|---|---|---|---|
-| function_typical | at most 2 %FS | 1.23 %FS | tt, quarter scale | CI-final | met |
-| function_corners | at most 2 %FS | 1.23 %FS (0.13 ss_cold, 0.86 ff_hot) | tt | CI-final | met |
-| power | at most 130 uW | 56.2 uW | tt | CI-final | met |
-| decisions_against_preamp (project) | 0 | 1 at tt (1.21 mV), 1 at ff_hot (1.08 mV), 0 at ss_cold | quarter scale | CI-final | pending, the comparator's own |
-| offset_untrimmed_sigma | at most 2000 uV | 360 uV sigma | tt, 20 seeds, code 128 | CI-final | met |
-| offset_settled (project) | at most 5 uV | 0.87 uV | tt, 20 seeds | CI-final | met |
-| offset_trimmed | within +-150 uV | -18.9 to +51.8 uV | tt, 10 seeds | CI-final | met |
-| offset_trimmed_tight (stretch) | within +-100 uV | -18.9 to +51.8 uV | as above | CI-final | met |
-| offset_drift | at most 1000 uV | -97.4 to +246.5 uV | 10 seeds at 0 and 85 C, 1.71 and 1.89 V | CI-final | met |
-| trim_span | at least 10 mV | 10.11 mV (11.33 tt, 12.63 ss_cold) | ff_hot, 27 C | sim | met |
-| trim_step | 60 to 100 uV | 79.3 to 99.1 uV (88.86 tt) | 27 C | sim | met |
-| trim_carry (project) | above 0 uV | 70.5 to 109.8 uV | tt, 20 seeds | sim | met |
-| trim_dac_settled, trim_dac_settled_seeds (project) | at most 5 uV | 3.15 uV at ff_hot, 1.30 uV over 20 seeds | 27 C | sim | met |
-| noise | at most 8 uVrms | 5.75 uVrms at tt (6.28 ss_cold in CI-last, before the preamp's noise was read) | 85 C, .noise estimate | sim | met |
-| sndr | at least 72 dB | 83.80 dB (85.48 tt, 85.90 ss_cold) | ff_hot, -6 dBFS, model | CI-final | met |
-| sndr_stretch (stretch) | at least 80 dB | 83.80 dB | ff_hot, model | CI-final | met |
-| g1_input_swing | at most 80 mVpp | 66.4 mVpp (58.7 tt, 50.5 ss_cold) | ff_hot, model | CI-final | met |
-| model_agreement | at most 2 %FS | 1.17 %FS (CI-last, same step control) | ff_hot | CI-last | met |
-| full_scale_ff (project) | at most 2 %FS | 0.78 %FS (means 0.8125 and 0.4023) | ff_hot, strobe window to 11 ns | sim | met |
-| trim_bench, trim_reset, trim_routed, trim_setup, trim_hold | as before | 0, 0, 0, 17.03 ns, 0.149 ns | RTL and flow, unchanged | CI-last | met |
-| core (signoff/core.toml) | DRC, LVS, G1 gain at least 8 | SIGNOFF PASS, G1 8.21 (10.23 tt) | extracted core | CI-final | SIGNOFF PASS |
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| function_typical | at most 2 %FS | 0.06 %FS | tt, quarter scale | met |
+| function_corners | at most 2 %FS | 1.69 %FS (0.06 tt, 1.65 ff_hot) | ss_cold | met |
+| power | at most 130 uW | 56.1 uW | tt | met |
+| decisions_against_preamp (project) | 0 | 1 at ff_hot (1.21 mV), 0 at tt and ss_cold | quarter scale | pending, the comparator's own |
+| offset_untrimmed_sigma | at most 2000 uV | 360 uV sigma | tt, 20 seeds, code 128 | met |
+| offset_settled (project) | at most 5 uV | 0.93 uV | tt, 20 seeds | met |
+| offset_trimmed | within +-150 uV | -47.4 to +51.5 uV | tt, 10 seeds | met |
+| offset_trimmed_tight (stretch) | within +-100 uV | -47.4 to +51.5 uV | as above | met |
+| offset_drift | within +-1000 uV | -97.2 to +235.8 uV | 10 seeds, 0 and 85 C at 1.71 and 1.89 V, code held from 27 C | met |
+| trim_settled (project) | at most 5 uV | 2.36 uV | tt, 10 seeds, five points each | met |
+| trim_span | at least 10 mV | 10.11 mV (11.33 tt, 12.63 ss_cold) | ff_hot, 27 C | met |
+| trim_step | 60 to 100 uV | 79.4 to 99.1 uV (88.86 tt) | 27 C | met |
+| trim_carry (project) | above 0 uV | 70.5 to 109.8 uV | tt, 20 seeds, trim_carry bench | met |
+| trim_dac_settled, trim_dac_settled_seeds (project) | at most 5 uV | 3.43 uV at ff_hot, 0.97 uV over 20 seeds | 27 C | met |
+| noise | at most 8 uVrms | 6.33 uVrms (5.75 tt, 5.20 ff_hot) | ss_cold, 85 C, .noise estimate | met |
+| sndr | at least 72 dB | 83.80 dB (85.48 tt, 85.90 ss_cold) | ff_hot, -6 dBFS, model | met |
+| sndr_stretch (stretch) | at least 80 dB | 83.80 dB | ff_hot, model | met |
+| g1_input_swing | at most 80 mVpp | 66.4 mVpp (58.7 tt, 50.5 ss_cold) | ff_hot, model | met |
+| model_agreement | at most 2 %FS | 1.17 %FS (0.78 tt, 0.39 ss_cold) | ff_hot, circuits without strobe breakpoints | met, `model_agree_strobe_steps` pending |
+| full_scale_ff (project) | at most 2 %FS | 1.17 %FS (means 0.80859 and 0.39844) | ff_hot | met |
+| trim_bench, trim_reset, trim_routed, trim_setup, trim_hold | as before | 0, 0, 0, 17.03 ns, 0.149 ns | RTL and flow | met |
+| core (signoff/core.toml) | DRC, LVS, G1 gain at least 8 | SIGNOFF PASS | extracted core | SIGNOFF PASS |
 
-The planted faults are unchanged: `tests/faults/c1_plates_short.patch`
+Each whole-circuit run prints the decisions taken against a preamp output
+over 1 mV and the extra evaluations at the rising clk edge, over the 512
+counted clocks. The modulator and full_scale runs put a breakpoint every
+400 ps from 3 to 17 ns after each strobe of the counted clocks, so the solver
+takes none of their decisions. model_agree's fifteen circuits run without
+them, and their solver took 292 to 380 of 2560 decisions a corner against the
+preamp. With the breakpoints (`make agree_resolved`) the agreement at ss_cold
+was 0.78 %FS with none against the preamp (a `signoff sim` run; tt and ff_hot
+were not run that way).
+
+The four planted faults were caught in CI-2: `tests/faults/c1_plates_short.patch`
 (C1 with 23 unit plates a half in place of 33) makes `g1_input_swing` fail,
 `tests/faults/trim_count_short.patch` makes `trim_bench` report failed
 checks, `tests/faults/trim_msb_swapped.patch` makes `trim_span` fail, and
-`tests/faults/dac_bits_swapped.patch` makes LVS of the core fail. The core's
-fault was caught in the stopped run; the other three were not reached there.
+`tests/faults/dac_bits_swapped.patch` makes LVS of the core fail.
 
-### Run times
+### CI time
 
-Every ngspice run that `signoff` starts already ran one thread: its start-up
-file sets `num_threads=1`, and the modulator bench at tt ran at 100% of one
-core (387 CPU-s in 388 s). The project's decks now set it too, so plain
-ngspice runs match. In a plain run two threads had cost 37.1 CPU-s for 40
-clocks of the whole circuit against 29.4 s with one, with the same decisions.
+CI_TIME_TABLE
 
-The changes below were timed with `/usr/bin/time` on runs at tt with no
-mismatch unless a seed is named, on the extracted core with the other blocks
-on the schematic. The machine was shared with other runs, so only runs made
-side by side compare well.
+### Changes timed for CI
+
+Each change below was timed on runs at tt (no mismatch unless a seed is
+named) on a shared machine, so only runs made side by side compare well. The
+design notes give the full runs.
 
 | Change | Bench | Before, CPU s | After, CPU s | Figures before and after |
 |---|---|---|---|---|
-| Comparator held in reset as int2's load in place of 10 pF and 500 kohm | offset | 133 | 233 | offset 49.19 and 49.99 uV |
-| The same | trim_dac | 269 | 544 | step 88.83 and 88.79 uV, span 11.322 and 11.317 mV |
-| The same, and G1 driving the model's comparator deck | model_sndr | 164 | 229 | SNDR 85.82 and 85.48 dB |
-| Shooting step at the start, settle 128 to 32 clocks (both decks side by side) | offset, seed 1 | 189.0 | 116.3 | offset -54.46 and -49.69 uV, settle 2.47 and 0.86 uV |
-| The same | trim_dac | 469.6 | 246.6 | step 88.79 and 88.96 uV, span 11.32 and 11.34 mV, settle 2.94 and 0.99 uV |
-| The same, three corners | trim_dac | 1480 | 868 | step 99.04 and 99.08 uV at ss_cold, span 10.11 and 10.12 mV at ff_hot |
-| Search null from the drift runs and t = 0 levels, pools sized from the cores | trim, seed 1 at 85 C and 1.89 V | 860 | 569 | code 129 and 129, trimmed 35.66 and 40.48 uV, drift 21.39 and 18.02 uV |
-| KLU in place of Sparse 1.3 | offset | 131.5 | 131.1 | offset within 0.001 uV; not kept |
-| The same | whole circuit, 40 clocks with fine points | 61.8 | 66.9 | same decisions; not kept |
-| Breakpoints at each strobe (200 ps to 11 ns, 400 ps to 17 ns) | modulator | 387 | 1262 | mean error 0.84 and 1.23 %FS; 6 of 39 decisions against the preamp in 40 clocks, then 1 of 575 (1.21 mV, the comparator's own) |
-| The same | modulator, ss_cold | | 1277 | mean error 0.13 and 0.13 %FS, no decision against the preamp |
-| Breakpoints in the model's comparator deck in place of a 0.2 ns cap | model_sndr, tt and ss_cold (CPU of its simulations) | 213 and 196 | 141 and 141 | the same thresholds within 0.005 uV and dither steps within 0.02 uV, the same SNDR |
-| Held comparator taken out of the loop-filter benches again | trim, seeds 1 and 2 at 85 C and 1.89 V | 436 | 312 and 297 | trimmed 40.48 and 40.68 uV, drift 18.02 and 18.06 uV on seed 1 |
-| Strobe breakpoints left out of model_agree's circuits | model_agree, one circuit | about 1300 | about 400 | agreement 0.39 %FS with them at ff_hot, 1.17 %FS without (CI-last) |
+| Five points in one trim run, code found once (was a run a point) | trim, seeds 1 and 2 | 50 runs, 10,019 in CI | 410 and 493 a seed | the same figures to the printed digit |
+| Preamp in place of 10 pF and 500 kohm at int2 | offset | 49 | 55 | offset 52.56 and 52.34 uV (held comparator 51.89 uV, 134 CPU-s) |
+| The same | trim_dac | 106 | 114 | step 88.861 and 88.857 uV (held comparator 88.850 uV, 306 CPU-s) |
+| Carry rows from codes 127 and 128 only | trim_carry against trim_dac, seed 1 | 117 | 78 | carry 70.469 uV in both |
+| 400 ps breakpoints throughout in place of 200 ps to 11 ns | modulator, ss_cold | 1495 | 1203 | the same bitstream, 0 decisions against the preamp in both |
+| No breakpoints in the 64 settling clocks | modulator, tt | 1167 | 1104 | mean 0.16406 and 0.16797; 1 and 0 decisions against the preamp |
+| Strobe breakpoints in model_agree's circuits | model_agree, one circuit | about 360 | 1019 to 1221 | 0.78 %FS at ss_cold with them; not kept for CI |
+| Full and half scale as two processes | full_scale, ff_hot | two transients in one process | 790 s wall each, side by side | 0.78 and 1.17 %FS (three changes at once, design notes) |
 
-### CI time by bench
-
-Every `signoff` run is single-threaded ngspice, so the CPU of a bench is close
-to the sum of its runs' wall times on a machine that is not oversubscribed.
-The table takes each bench's CPU seconds a run from the runs above and from
-the stopped clean-clone run, times the runs that the configuration asks for.
-It is an estimate, not a profile of one finished run.
-
-| Bench | Runs | CPU s a run | CPU-minutes |
-|---|---|---|---|
-| trim | 50 (10 at 27 C, 40 at the drift points) | 328 on average over 40 in CI-final | 273 |
-| trim_dac | 23, and 3 more for the trim_span fault | 103 at tt, about 150 at ss_cold and ff_hot | 47 |
-| modulator | 3, with the strobe breakpoints | about 1270 | 64 |
-| full_scale | 1, two transients with the strobe breakpoints | about 2500 | 42 |
-| model_agree | 3, each with its block decks and five circuits | about 2200 | 110 |
-| offset | 20 | about 90 | 30 |
-| model_sndr | 3, and 3 more for the c1_plates_short fault | about 190 | 19 |
-| noise, trim_bench, trim_reset, trim_flow, trim_bench fault | | | 12 |
-| pytest, layout, signoff/core.toml | | | 8 |
-| Sum | | | about 610 |
-
-The stopped clean-clone runs kept 7.7 cores busy, so 610 CPU-minutes would
-take about 90 minutes on 8 cores, and about 305 on two. The target of 150
-CPU-minutes is missed, and so is the two-core bound of 100 minutes (`ci_time`
-in `signoff/pending`). Three changes were made and timed for it: one thread in
-every deck, the shooting start with a 32-clock settle, and the search's null
-from short runs; together they took the loop-filter benches down by 1.3 to
-1.9 times. The strobe breakpoints took the whole-circuit runs up by 3.3 times,
-and the whole-circuit runs of the modulator and full_scale benches alone are
-over 100 CPU-minutes. A two-core machine needs fewer whole-circuit clocks or a
-cheaper comparator to simulate.
+The model's block decks, which every model_sndr, model_agree and trim run
+repeats, took 150 CPU-s of a model_sndr run at tt (the three comparator
+threshold decks 117 s, the G1 deck 39 s). They were not made cheaper: the
+threshold decks' bisections set the model's comparator offset and dither to
+about 10 uV at int2, and fewer steps would coarsen that.
 
 ## Getting started
 
@@ -150,14 +120,15 @@ Two commands do all the work on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make modulator` | The main job: the whole circuit converts a quarter-scale DC input at the typical corner and prints the bitstream mean, its ideal value and the error |
-| `bash .ci/run` | Installs the Python packages, runs the tests (`make test`: pytest, the core's layout and extraction, then `signoff run` on each configuration in `signoff/`) and prints CI's wall and CPU time |
+| `bash .ci/run` | Installs the Python packages, runs the tests (`make test`: the core's layout and extraction, then pytest and `signoff run` on each configuration in `signoff/` side by side) and prints CI's wall and CPU time and the time of every bench from the run's own folders (`tools/run_times.py`) |
 
 Other targets: `make layout` draws the core in Magic and writes its merged
 extraction, `make png` redraws `doc/core_layout.png` from the layout,
 `make sizing` runs the loop model's sizing script, `make blocks` runs the
 block benches (G1, trim DAC steps, phases, switches, comparator offset over 20
 seeds and its dither steps), `make crossed` runs them at the crossed
-corners, and `make plots` redraws the datasheet's curves from the model at
+corners, `make agree_resolved` runs model_agree with the strobe breakpoints at
+the three corners (about 275 CPU-minutes, too long for CI), and `make plots` redraws the datasheet's curves from the model at
 each corner. `python3 bench/trim/make_cases.py` writes the trim bench's
 parameter sets (`tests/cases/trim_params.json`) from the trim command's block
 runs.
