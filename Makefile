@@ -13,23 +13,15 @@ modulator: layout
 	signoff sim signoff/dsm.toml modulator --corner tt --samples 0
 
 # TESTS, as CI runs them
-# pytest and every configuration run side by side once the layout exists, because the short
-# ones would otherwise hold up the dsm configuration, whose runs fill every core for an hour.
-test: layout
-	@$(MAKE) --no-print-directory -j 2 pytest signoff
+# The configurations run one after the other. Run side by side from a make -j, the trim
+# flow's own make took the jobserver and failed on a missing floorplan target.
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Each configuration writes its own log, printed whole once every run has ended.
 signoff: layout
-	@mkdir -p build; pids=""; \
-	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  signoff run $$config > build/signoff_$$name.log 2>&1 & pids="$$pids $$!"; done; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/signoff_$$(basename $$config .toml).log; done; \
-	exit $$status
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # LAYOUT
 # Benches simulate Magic's extraction of the core with parallel unit transistors merged.
