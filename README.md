@@ -37,7 +37,7 @@ SIGNOFF OPEN on `signoff/dsm.toml` with only `decisions_against_preamp`
 open, in 4439 s. Its last step, the time table, failed on a folder that holds
 no runs, so the run exited non-zero; the commits after it mend that and run
 the two configurations and pytest side by side, and change no bench, circuit
-or figure. Their own clean-clone run is recorded under CI time below.
+or figure. The runs after it are recorded under CI time below.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -82,7 +82,54 @@ checks, `tests/faults/trim_msb_swapped.patch` makes `trim_span` fail, and
 
 ### CI time
 
-CI_TIME_TABLE
+CI-2 took 4439 s of wall time on 8 cores with nothing else running, over the
+3,600 s aim and the 4,200 s bound (`ci_time` in `signoff/pending`); the
+clean-clone run with model_agree's breakpoints was on course for about
+80 minutes. The table below is `tools/run_times.py` on CI-2's own folders:
+CPU is what each run's simulations printed (27,348 CPU-s, 456 CPU-minutes, so
+two cores would need at least 3.8 hours), wall is summed over the runs of a
+bench, and runs without ngspice print no CPU line. full_scale, handed out
+after model_agree by signoff's row order, ran alone for the run's last
+minutes.
+
+A later clean-clone run (CI-3, commit 3ac2c75) ran pytest and both
+configurations side by side and model_agree's circuits at a lower priority.
+It reached the end of the dsm configuration in about 3,810 s with every other
+row met or pending as in CI-2, but under `make -j` the trim flow's own make took the jobserver and
+failed, so trim_routed, trim_setup and trim_hold gave no value and the run
+failed. The configurations run one after the other again; the lower priority
+of model_agree's circuits stays. No clean-clone run of the final tree
+(CI-2's benches with that priority and the time table's folder fix) finished.
+
+`build/signoff/core`:
+
+| Bench | Runs | CPU s of the simulations | Wall s, summed over runs | Longest run, s |
+|---|---|---|---|---|
+| faults | 1 | 0 (1 runs print none) | 38 | 38 |
+| spec/core_gain | 3 | 0 (3 runs print none) | 24 | 8 |
+| all | 4 | 0 | 62 | |
+
+`build/signoff/dsm`:
+
+| Bench | Runs | CPU s of the simulations | Wall s, summed over runs | Longest run, s |
+|---|---|---|---|---|
+| spec/model_agree | 3 | 9498 | 5077 | 1747 |
+| spec/trim | 10 | 6293 | 5376 | 681 |
+| spec/trim_carry | 20 | 2333 | 5682 | 351 |
+| spec/modulator | 3 | 3646 | 4960 | 1664 |
+| spec/full_scale | 1 | 2272 | 2123 | 2123 |
+| spec/offset | 20 | 1429 | 1464 | 78 |
+| faults | 3 | 0 (3 runs print none) | 723 | 369 |
+| spec/trim_dac | 3 | 496 | 614 | 213 |
+| spec/trim_flow | 1 | 0 (1 runs print none) | 542 | 542 |
+| spec/model_sndr | 3 | 537 | 337 | 138 |
+| spec/trim_bench | 1 | 0 (1 runs print none) | 503 | 503 |
+| faults/trim_msb_swapped/run/spec/trim_dac | 3 | 413 | 456 | 201 |
+| faults/c1_plates_short/run/spec/model_sndr | 3 | 424 | 177 | 62 |
+| faults/trim_count_short/run/spec/trim_bench | 1 | 0 (1 runs print none) | 198 | 198 |
+| spec/noise | 3 | 7 | 10 | 4 |
+| spec/trim_reset | 1 | 0 (1 runs print none) | 0 | 0 |
+| all | 79 | 27348 | 28243 | |
 
 ### Changes timed for CI
 
