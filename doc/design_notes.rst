@@ -1075,3 +1075,15 @@ control reads the offset at +271.9 uV against +136.3 uV at reltol 1e-5
 from an uncorrected start for 256 clocks (1.0 uV between the window's
 halves). With 128 clocks it had read 26 uV between the halves, which the
 ``trim_settled`` row would have failed.
+
+Configurations side by side broke the trim flow
+-----------------------------------------------
+
+To take the core configuration and pytest off the front of the run, ``make
+test`` ran pytest and both configurations side by side from a ``make -j 2``.
+The clean-clone run reached the end of the dsm configuration in about
+3,810 s, against 4,439 s one after the other, but the trim flow's own make
+inherited the jobserver and stopped on a missing floorplan target, so the
+three flow rows gave no value. The configurations run one after the other
+again. Running them side by side needs the flow's make kept out of the
+outer make's jobserver, and a clean-clone run to show it.
