@@ -8,8 +8,8 @@
 
 * These circuits run without bench/strobe_steps.spice unless model_agree.py adds it (make
 * agree_resolved). With it each took about 1100 CPU-s against about 360, and the fifteen of
-* them put a clean-clone CI run near 80 minutes on 8 cores, so the solver may still take
-* some of their decisions; they are counted and printed.
+* them put a clean-clone CI run near 80 minutes on 8 cores. Without it the solver took 292 to
+* 380 of a corner's 2560 decisions against the preamp in CI; they are counted and printed.
 .csparam vdiffc={vdiff}
 
 .control

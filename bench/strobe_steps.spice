@@ -1,9 +1,10 @@
 * STROBE BREAKPOINTS
 * The StrongARM regenerates with a time constant of 0.4 to 0.8 ns, and a step longer than that
 * flips the growing difference, so the solver could take a decision against the preamp. These
-* idle sources put a corner every 400 ps from 3 to 17 ns after each falling clk edge, where the
-* latch and its SR stage finish at ss_cold. That holds every step there under the gap without a
-* global cap. A window that closed at 11 ns let a 3 ns step there drop decisions on preamp
+* idle sources put a corner every 400 ps from 3 to 17 ns after each falling clk edge, which
+* holds every step there under the gap without a global cap. The slowest decisions run past the
+* window: in a clean-clone run evaluate fell up to 23.7 ns after the strobe at ss_cold and
+* 17.5 ns at tt, so their last steps are the solver's. A window that closed at 11 ns let a 3 ns step there drop decisions on preamp
 * outputs of up to 5.9 mV.
 * The corners start at the strobe of the first counted clock (nskip), because the settling
 * clocks enter no figure.
