@@ -4,7 +4,7 @@ CROSSED := ss_cold_lowrc ss_hot_highrc ff_hot_lowrc_lowvdd ff_cold_highrc
 PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all modulator test pytest layout signoff blocks crossed agree_resolved sizing png plots clean
+.PHONY: all modulator test pytest layout signoff blocks crossed sizing png plots clean
 
 all: test
 
@@ -13,9 +13,18 @@ modulator: layout
 	signoff sim signoff/dsm.toml modulator --corner tt --samples 0
 
 # TESTS, as CI runs them
-# The configurations run one after the other. Run side by side from a make -j, the trim
-# flow's own make took the jobserver and failed on a missing floorplan target.
-test: pytest layout signoff
+# pytest and the configurations run side by side from this one recipe, each into its own log,
+# which is printed whole once it ends. Not from a make -j: under one the trim flow's own make
+# took the jobserver and failed on a missing floorplan target. It fails if any of them fails.
+test: layout
+	@$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & pids=$$!; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/signoff_$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; done; \
+	status=0; set -- $$pids; \
+	for log in pytest $(patsubst signoff/%.toml,signoff_%,$(CONFIGS)); do \
+	  wait $$1 || { [ $$status -ne 0 ] || status=1; }; shift; \
+	  echo "== $$log"; cat build/$$log.log; done; \
+	exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -55,12 +64,6 @@ crossed: layout
 	@for corner in $(CROSSED); do \
 	  for bench in g1_gain phases_gap refsw_settle comparator_dither comparator_offset; do \
 	    signoff sim bench/crossed.toml $$bench --corner $$corner --samples 0 || exit 1; done; done
-
-# model_agree's circuits with the strobe breakpoints, too long for CI
-agree_resolved: layout
-	@for corner in $(CORNERS); do \
-	  MODEL_AGREE_STROBE_STEPS=1 signoff sim signoff/dsm.toml model_agree --corner $$corner \
-	    --out build/agree_resolved/$$corner || exit 1; done
 
 clean:
 	rm -rf build

@@ -6,10 +6,13 @@
 .param vdiff={xin*fullscale}
 .include bench/modulator_circuit.spice
 
-* These circuits run without bench/strobe_steps.spice unless model_agree.py adds it (make
-* agree_resolved). With it each took about 1100 CPU-s against about 360, and the fifteen of
-* them put a clean-clone CI run near 80 minutes on 8 cores. Without it the solver took 292 to
-* 380 of a corner's 2560 decisions against the preamp in CI; they are counted and printed.
+* The strobe breakpoints, as in the modulator and full_scale benches. Without them the solver
+* took 292 to 380 of a corner's 2560 decisions against the preamp in a clean-clone CI run, on
+* preamp outputs of up to 141 mV. With gaps of 0.6 and 1 ns in place of 0.4 ns, one circuit at
+* xin 0 took 7 and 17 decisions against at ff_hot (up to 31 mV) and 0 and 5 at tt, where
+* 0.4 ns took 1 (1.1 mV, the kick) and 0; design notes, "model_agree with every decision
+* resolved".
+.include bench/strobe_steps.spice
 .csparam vdiffc={vdiff}
 
 .control

@@ -52,6 +52,11 @@ cbs bs 0 20f
 * place of 2 ns halves the time points. Together 2.8 times faster at tt, with the mean within
 * one count and the power within 1.2% of the old settings.
 .options trtol=14
+* KLU in place of ngspice's default Sparse 1.3 solves the same equations: 103.5 against
+* 117.8 CPU-s over 80 clocks at tt, four runs side by side. The quarter-scale mean at tt moved
+* by 3 counts in 512 (0.06 to 1.23 %FS), inside the window's own scatter (design notes). The
+* loop-filter benches keep Sparse: their CPU did not move. KLU breaks .noise.
+.options klu
 
 * Start near the settled state, not with Vin across C1
 .ic v(xdut.int1p)={vcm} v(xdut.int1n)={vcm}

@@ -2,6 +2,8 @@ Comparator threshold at int2 for one pair of dither bits p[n-1], p[n], driven by
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
 .param vcm=0.9
+* KLU in place of ngspice's default Sparse 1.3: the same matrix in less CPU.
+.options klu
 * previous and present (the dither bits p[n-1] and p[n]), and the search window low, high
 * and steps at int2, are given by model/blocks.py.
 

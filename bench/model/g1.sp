@@ -3,6 +3,8 @@ Core at the model's corner: R1, G1 transfer and output resistance, trim weights,
 .include "$SIGNOFF_NETLIST"
 .param vcm=0.9
 .option reltol=1e-6 vntol=1e-10 abstol=1e-16
+* KLU in place of ngspice's default Sparse 1.3: the same matrix in less CPU.
+.options klu
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}

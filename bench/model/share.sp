@@ -9,6 +9,8 @@ Feedback charge of each share at the model's corner: refsw and phases into Cf1 a
 * reltol 1e-5 and a 5 ns cap each point stays within 0.11% of reltol 1e-6 at every corner, and
 * the fitted Cf1 and Cf2 within 0.02%.
 .option reltol=1e-5
+* KLU in place of ngspice's default Sparse 1.3: the same matrix in less CPU.
+.options klu
 
 * SUPPLY AND REFERENCES
 vsupply vdd 0 {vdd}
