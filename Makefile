@@ -4,7 +4,7 @@ CROSSED := ss_cold_lowrc ss_hot_highrc ff_hot_lowrc_lowvdd ff_cold_highrc
 PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all modulator test pytest layout signoff blocks crossed sizing png plots clean
+.PHONY: all modulator test pytest layout signoff blocks crossed agree_resolved sizing png plots clean
 
 all: test
 
@@ -64,6 +64,12 @@ crossed: layout
 	@for corner in $(CROSSED); do \
 	  for bench in g1_gain phases_gap refsw_settle comparator_dither comparator_offset; do \
 	    signoff sim bench/crossed.toml $$bench --corner $$corner --samples 0 || exit 1; done; done
+
+# model_agree's circuits with the strobe breakpoints, too long for CI
+agree_resolved: layout
+	@for corner in $(CORNERS); do \
+	  MODEL_AGREE_STROBE_STEPS=1 signoff sim signoff/dsm.toml model_agree --corner $$corner \
+	    --out build/agree_resolved/$$corner || exit 1; done
 
 clean:
 	rm -rf build

@@ -39,7 +39,7 @@ stopping = threading.Event()
 
 # TRANSISTOR SIDE
 
-def write_deck(folder, xin, bits, header, netlist):
+def write_deck(folder, xin, bits, header, netlist, resolved=False):
     times, levels = dither_pwl(bits, TS, DITHER_DELAY, DITHER_HIGH, DITHER_LOW)
     points = np.column_stack((times, levels)).ravel()
     lines = [
@@ -55,6 +55,7 @@ def write_deck(folder, xin, bits, header, netlist):
         ".endc",
         "",
         f".include {ROOT / 'bench/model_agree_circuit.spice'}",
+        *([f".include {ROOT / 'bench/strobe_steps.spice'}"] if resolved else []),
         ".end",
     ]
     folder.mkdir(parents=True, exist_ok=True)
@@ -156,6 +157,10 @@ def main():
     workers = int(os.environ.get("MODEL_AGREE_WORKERS", min(len(POINTS), cores)))
     if not 1 <= workers <= len(POINTS):
         raise ValueError(f"MODEL_AGREE_WORKERS: 1 to {len(POINTS)}")
+    # make agree_resolved puts the strobe breakpoints into the circuits
+    resolved = os.environ.get("MODEL_AGREE_STROBE_STEPS", "0")
+    if resolved not in ("0", "1"):
+        raise ValueError("MODEL_AGREE_STROBE_STEPS: 0 or 1")
     start = time.monotonic()
 
     # The block runs come first, so that a failed measurement stops the bench early.
@@ -167,7 +172,7 @@ def main():
     dither = lfsr_bits(CLOCKS)
     folders = {point: run / point for point in POINTS}
     for point, xin in POINTS.items():
-        write_deck(folders[point], xin, dither, header, netlist)
+        write_deck(folders[point], xin, dither, header, netlist, resolved == "1")
     walls = simulate_all(folders, workers)
 
     # Both sides start with int1 at zero, from the deck's .ic, and int2 where the operating point

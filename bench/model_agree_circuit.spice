@@ -6,13 +6,12 @@
 .param vdiff={xin*fullscale}
 .include bench/modulator_circuit.spice
 
-* The strobe breakpoints, as in the modulator and full_scale benches. Without them the solver
-* took 292 to 380 of a corner's 2560 decisions against the preamp in a clean-clone CI run, on
-* preamp outputs of up to 141 mV. With gaps of 0.6 and 1 ns in place of 0.4 ns, one circuit at
-* xin 0 took 7 and 17 decisions against at ff_hot (up to 31 mV) and 0 and 5 at tt, where
-* 0.4 ns took 1 (1.1 mV, the kick) and 0; design notes, "model_agree with every decision
-* resolved".
-.include bench/strobe_steps.spice
+* These circuits run without bench/strobe_steps.spice unless model_agree.py adds it (make
+* agree_resolved). With it, and KLU, the clean-clone run CI-4 took 4583 s on 8 cores, over the
+* 4,200 s that a landing must keep: the fifteen circuits took 16,569 CPU-s, about 1,070 each
+* beside the rest of the run. Without it the solver took 292 to 380 of a corner's 2560
+* decisions against the preamp in CI-2; they are counted and printed. With it CI-4 read
+* 0.78 %FS at every corner, with 1, 1 and 0 decisions against at tt, ff_hot and ss_cold.
 .csparam vdiffc={vdiff}
 
 .control

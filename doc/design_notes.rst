@@ -1087,3 +1087,161 @@ inherited the jobserver and stopped on a missing floorplan target, so the
 three flow rows gave no value. The configurations run one after the other
 again. Running them side by side needs the flow's make kept out of the
 outer make's jobserver, and a clean-clone run to show it.
+
+Strobe gap, solver and gating for model_agree, timed
+----------------------------------------------------
+
+To give model_agree's fifteen circuits the strobe breakpoints inside CI's
+time, one circuit at xin 0 (and one at +0.75) was run with each setting,
+six to eight plain ngspice runs side by side on 8 cores, each from the deck
+that the clean-clone run CI-2 wrote, with signoff's start-up file. Counts are
+over clocks 64 to 575; "against" is a decision against a preamp output above
+1 mV at the strobe. CPU-s are ngspice's user and system time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, point
+     - Step control at the strobe
+     - CPU s
+     - Time points
+     - Against (largest)
+   * - ff_hot, 0
+     - none
+     - 513
+     - 37,041
+     - 65 (72.7 mV)
+   * - ff_hot, 0
+     - 1.6 ns gap, 3 to 22 ns
+     - 638
+     - 61,613
+     - 28 (18.8 mV)
+   * - ff_hot, 0
+     - 1 ns gap, 3 to 19 ns
+     - 704
+     - 70,655
+     - 17 (31.5 mV)
+   * - ff_hot, 0
+     - 0.8 ns gap, KLU
+     - 573
+     - 81,571
+     - 30 (22.7 mV)
+   * - ff_hot, 0
+     - 0.6 ns gap, KLU
+     - 692
+     - 89,444
+     - 7 (10.8 mV)
+   * - ff_hot, 0
+     - 0.4 ns gap
+     - 890
+     - 117,390
+     - 2 (1.35 mV)
+   * - ff_hot, 0
+     - 0.4 ns gap, KLU
+     - 789
+     - 117,265
+     - 1 (1.11 mV)
+   * - ff_hot, 0
+     - sine on two idle capacitors, 1.2 GHz, 3 to 17 ns
+     - 895
+     - 96,984
+     - 1 (1.03 mV)
+   * - ff_hot, +0.75
+     - 1 ns gap
+     - 717
+     - 70,841
+     - 17 (34.2 mV)
+   * - ff_hot, +0.75
+     - 0.4 ns gap
+     - 950
+     - 117,257
+     - 0
+   * - tt, 0
+     - 1 ns gap
+     - 642
+     - 72,232
+     - 5 (3.8 mV)
+   * - tt, 0
+     - 0.8 ns gap, KLU
+     - 618
+     - 81,745
+     - 1 (22.3 mV)
+   * - tt, 0
+     - 0.6 ns gap, KLU
+     - 682
+     - 89,998
+     - 0
+   * - tt, 0
+     - 0.4 ns gap
+     - 964
+     - 117,830
+     - 0
+   * - tt, 0
+     - 0.4 ns gap, KLU
+     - 806
+     - 117,751
+     - 0
+   * - ss_cold, 0
+     - 1.6 ns gap
+     - 650
+     - 61,293
+     - 19 (28.2 mV)
+   * - ss_cold, 0
+     - 1 ns gap
+     - 720
+     - 71,302
+     - 0
+   * - ss_cold, 0
+     - 0.4 ns gap
+     - 920
+     - 117,433
+     - 0
+   * - ss_cold, 0
+     - sine, 1.2 GHz
+     - 945
+     - 96,632
+     - 0
+
+The gap is set by ff_hot, where the latch is fastest: 0.6 ns still let the
+solver take 7 decisions on up to 10.8 mV, so the 400 ps gap stays for every
+whole-circuit run. The bitstreams of two settings part within 0 to 6 clocks
+of the first counted one and then differ in 100 to 250 of 512 bits with
+equal means: past the first different decision the two runs are different
+samples of the same loop, so the count against the preamp, not the bitstream,
+compares them.
+
+Two other ways to hold the step were tried and dropped:
+
+- A sine of 1.2 GHz on two idle capacitors, switched on from 3 to 17 ns,
+  holds the truncation-error step near 140 ps with no breakpoint resets
+  (99 points in the window against 140), but each point took more iterations
+  and the run took as long as the breakpoints.
+- An XSPICE ``d_osc`` gated by the latch's evaluate node, through a
+  ``dac_bridge``, put corners every 0.4 ns only while the latch evaluates
+  (mean 7.0 ns at ff_hot, 8.1 ns at tt and 11.0 ns at ss_cold from the
+  strobe, against the fixed 14.4 ns). Over 80 clocks at tt the run took
+  247 s and 122,637 iterations against 90 s and 56,902 with the fixed grid:
+  the event-driven models add iterations at every point.
+
+ngspice's default solver here is Sparse 1.3. ``.options klu`` solves the same
+equations: over 80 clocks at tt with the 400 ps grid, four runs side by side,
+117.8 CPU-s with Sparse and 103.5 with KLU (57,001 and 56,902 iterations).
+The modulator bench at tt took 705 CPU-s with KLU against 825, with the power
+at 56.06 against 56.14 uW and the quarter-scale mean at 0.15625 against
+0.16797 (1.23 against 0.06 %FS), three decisions in 512 apart: the loop is
+the same and the window's scatter (section "CI time with every decision
+resolved") covers it. ``model_sndr`` at tt took 163 against 181 CPU-s; its
+block decks moved Cf2 by 0.01% and the comparator offset by 0.03%. The
+offset bench at tt read every seed's offset to six digits alike with KLU and
+used no less CPU (1,335 against 1,353 CPU-s over 20 seeds), so the
+loop-filter benches keep Sparse. KLU breaks ``.noise``, so the noise decks
+keep Sparse too. ``.options bypass=1`` took 81 against 100 CPU-s over the
+same 80 clocks, but it skips a device's evaluation while its terminal
+voltages move less than reltol, which is the regime of a latch deciding on
+microvolts; it is not used.
+
+With KLU and the 400 ps grid one circuit takes about 800 CPU-s, so
+model_agree's fifteen cost about 4,500 CPU-s more than without the grid.
+To make room, ``make test`` now runs pytest (74 s) and the core
+configuration beside the dsm configuration, from one recipe without a
+jobserver, so that the trim flow's make starts as it did before.

@@ -338,13 +338,15 @@ exist.
      - The gap was chosen at ss_cold, where the latch is slowest: 400 ps
        throughout gave the same bitstream as the old window, 0 of 575 bits
        apart, for 20% less CPU. The modulator and full_scale benches carry
-       it from the first counted clock. model_agree's fifteen circuits carry
-       it only in ``make agree_resolved`` (0.78 %FS at ss_cold, no decision
-       against the preamp): with it each took about 1100 CPU-s against 360,
-       and a clean-clone CI run was on course for about 80 minutes.
+       it from the first counted clock, and so do model_agree's fifteen
+       circuits. At ff_hot gaps of 0.6 and 1 ns let the solver take 7 and 17
+       decisions on up to 31 mV, so 400 ps stays. KLU in place of Sparse
+       1.3 and pytest and the core configuration beside the dsm
+       configuration pay for part of it.
      - ``decisions_against_preamp`` and ``extra_evaluations`` printed by
-       ``modulator``, ``full_scale`` and ``model_agree``; the ss_cold pair in
-       the design notes; ``model_agree_strobe_steps`` in ``signoff/pending``
+       ``modulator``, ``full_scale`` and ``model_agree``; ``model_agreement``
+       judged on the resolved circuits; the ss_cold pair and the gap table
+       in the design notes
    * - CI sat at 6,776 s of its 7,200 s limit after model_agree's
        breakpoints and the loop-filter benches' comparator were cut, and no
        bench structure with the specification's whole-circuit runs fits two

@@ -253,11 +253,14 @@ def test_check_log_missing(tmp_path):
         model_agree.check_log(tmp_path / "ngspice.log")
 
 
-def test_circuit_carries_the_strobe_breakpoints(tmp_path):
+def test_deck_carries_the_strobe_breakpoints_only_when_resolved(tmp_path):
+    write_deck = model_agree.write_deck
     bits = [0, 1, 1, 0]
-    deck = model_agree.write_deck(tmp_path / "deck", 0.25, bits, tmp_path / "h.spice", tmp_path / "n.spice").read_text()
-    circuit = (model_agree.ROOT / "bench/model_agree_circuit.spice").read_text().splitlines()
-    assert deck.count("model_agree_circuit.spice") == 1
-    assert circuit.count(".include bench/strobe_steps.spice") == 1
-    assert circuit.index(".include bench/modulator_circuit.spice") < circuit.index(".include bench/strobe_steps.spice")
-    assert circuit.index(".include bench/strobe_steps.spice") < next(n for n, line in enumerate(circuit) if line.startswith("tran "))
+    plain = write_deck(tmp_path / "plain", 0.25, bits, tmp_path / "h.spice", tmp_path / "n.spice").read_text()
+    resolved = write_deck(tmp_path / "resolved", 0.25, bits, tmp_path / "h.spice", tmp_path / "n.spice",
+                          resolved=True).read_text()
+    assert "strobe_steps.spice" not in plain
+    assert resolved.count("strobe_steps.spice") == 1
+    assert resolved.rstrip().endswith(".end")
+    assert resolved.index("model_agree_circuit.spice") < resolved.index("strobe_steps.spice")
+    assert resolved.replace(f".include {model_agree.ROOT / 'bench/strobe_steps.spice'}\n", "") == plain

@@ -175,7 +175,7 @@ extraction, `make png` redraws `doc/core_layout.png` from the layout,
 block benches (G1, trim DAC steps, phases, switches, comparator offset over 20
 seeds and its dither steps), `make crossed` runs them at the crossed
 corners, `make agree_resolved` runs model_agree with the strobe breakpoints at
-the three corners (about 275 CPU-minutes, too long for CI), and `make plots` redraws the datasheet's curves from the model at
+the three corners (16,569 CPU-s in CI-4, too long for CI), and `make plots` redraws the datasheet's curves from the model at
 each corner. `python3 bench/trim/make_cases.py` writes the trim bench's
 parameter sets (`tests/cases/trim_params.json`) from the trim command's block
 runs.
