@@ -1240,8 +1240,58 @@ same 80 clocks, but it skips a device's evaluation while its terminal
 voltages move less than reltol, which is the regime of a latch deciding on
 microvolts; it is not used.
 
-With KLU and the 400 ps grid one circuit takes about 800 CPU-s, so
-model_agree's fifteen cost about 4,500 CPU-s more than without the grid.
-To make room, ``make test`` now runs pytest (74 s) and the core
-configuration beside the dsm configuration, from one recipe without a
+With KLU and the 400 ps grid one circuit took about 800 CPU-s in runs of six
+side by side. To make room, ``make test`` now runs pytest (74 s) and the
+core configuration beside the dsm configuration, from one recipe without a
 jobserver, so that the trim flow's make starts as it did before.
+
+The clean-clone run CI-4 (commit 9fbbe07) carried all of this: the 400 ps
+grid in model_agree's fifteen circuits, KLU in the whole-circuit and model
+block decks, and the side-by-side recipe. It took 4583 s on 8 cores and
+562.9 CPU-minutes, over the 4,200 s that a landing must keep, and ended as
+CI-2 did: SIGNOFF PASS on the core, SIGNOFF OPEN on dsm with only
+``decisions_against_preamp`` open, and the trim flow's rows met. Beside the
+rest of the run the fifteen circuits took 16,569 CPU-s, about 1,070 each
+against 790 to 810 in runs of six side by side: with fifteen circuits, two
+full_scale processes and signoff's own runs on 8 cores, each ngspice run
+pays about a third more CPU for the same work. model_agree's runs start
+about 1,400 s into the configuration, after the trim runs, by the locked
+rows' order, and its circuits held the machine until 4,176 s, when the
+faults began (another 400 s). The CPU line of each bench, CI-4 against CI-2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CI-2, CPU s
+     - CI-4, CPU s
+   * - model_agree
+     - 9,498 (no grid)
+     - 16,569 (400 ps grid)
+   * - trim
+     - 6,293
+     - 6,200
+   * - modulator
+     - 3,646
+     - 2,902
+   * - trim_carry
+     - 2,333
+     - 1,807
+   * - full_scale
+     - 2,272
+     - 1,680
+   * - offset
+     - 1,429
+     - 1,358
+   * - all simulations
+     - 27,348
+     - 32,373
+
+With the grid in model_agree's circuits CI-4 read ``model_agreement``
+0.78 %FS at tt, ss_cold and ff_hot (three counts in 512 at the worst point
+of each), with 1, 0 and 1 decisions against the preamp (1.12 and 1.11 mV,
+the kick of finding 25) and 1, 2 and 3 extra evaluations. The circuits went
+back to the solver's own steps at the strobe for CI, ``make agree_resolved``
+runs them with the grid, and ``model_agree_strobe_steps`` stands in
+``signoff/pending`` with these figures. KLU and the side-by-side recipe
+stay.

@@ -338,15 +338,16 @@ exist.
      - The gap was chosen at ss_cold, where the latch is slowest: 400 ps
        throughout gave the same bitstream as the old window, 0 of 575 bits
        apart, for 20% less CPU. The modulator and full_scale benches carry
-       it from the first counted clock, and so do model_agree's fifteen
-       circuits. At ff_hot gaps of 0.6 and 1 ns let the solver take 7 and 17
-       decisions on up to 31 mV, so 400 ps stays. KLU in place of Sparse
-       1.3 and pytest and the core configuration beside the dsm
-       configuration pay for part of it.
+       it from the first counted clock. At ff_hot gaps of 0.6 and 1 ns let
+       the solver take 7 and 17 decisions on up to 31 mV, so 400 ps stays.
+       model_agree's fifteen circuits carry it only in ``make
+       agree_resolved``: the clean-clone run CI-4 with it took 4583 s, over
+       the 4,200 s bound, and read 0.78 %FS at every corner with 1, 0 and 1
+       decisions against the preamp (the kick).
      - ``decisions_against_preamp`` and ``extra_evaluations`` printed by
-       ``modulator``, ``full_scale`` and ``model_agree``; ``model_agreement``
-       judged on the resolved circuits; the ss_cold pair and the gap table
-       in the design notes
+       ``modulator``, ``full_scale`` and ``model_agree``; the ss_cold pair,
+       the gap table and CI-4 in the design notes;
+       ``model_agree_strobe_steps`` in ``signoff/pending``
    * - CI sat at 6,776 s of its 7,200 s limit after model_agree's
        breakpoints and the loop-filter benches' comparator were cut, and no
        bench structure with the specification's whole-circuit runs fits two
@@ -356,9 +357,11 @@ exist.
        and aims at 3,600 s. The trim restructure, the 400 ps gap, settling
        clocks without breakpoints, full_scale's two transients as two
        processes and a carry bench at two codes pay for the preamp load and
-       for the breakpoints of the modulator and full_scale benches, but not
-       for model_agree's (about 185 CPU-minutes more). The two-core figure is
-       recorded from the CPU time, with no bound.
+       for the breakpoints of the modulator and full_scale benches. With KLU
+       and pytest and the core configuration beside the dsm configuration
+       they do not pay for model_agree's as well: the clean-clone run CI-4
+       took 4583 s with them. The two-core figure is recorded from the CPU
+       time, with no bound.
      - The per-bench table of the clean-clone run in the README, written by
        ``tools/run_times.py`` from the run's own folders; ``ci_time`` in
        ``signoff/pending`` while 3,600 s is missed
