@@ -122,7 +122,7 @@ worst corner of tt, ss_cold (ss, 1.71 V, 0 C, high R and C) and ff_hot (ff,
      - Source
    * - SNDR in 4 kHz, -6 dBFS 1 kHz tone
      - at least 72 dB
-     - 83.8 dB (85.5 tt, 85.9 ss_cold)
+     - 83.2 dB (85.6 tt, 85.6 ss_cold)
      - model, ff_hot
    * - Peak SNDR
      -
@@ -130,16 +130,16 @@ worst corner of tt, ss_cold (ss, 1.71 V, 0 C, high R and C) and ff_hot (ff,
      - model, ss_cold
    * - Swing at G1's input, -6 dBFS tone
      - at most 80 mVpp
-     - 66.4 mVpp
+     - 69.0 mVpp
      - model, ff_hot
    * - Mean error at quarter-scale DC against R1 and Cf1
      - at most 2 %FS
-     - 1.69 %FS (0.06 tt)
-     - extracted, ss_cold
+     - 1.25 %FS (1.23 tt)
+     - extracted, ff_hot
    * - Model mean against transistors, 0 to 3/4 scale
      - at most 2 %FS
-     - 1.17 %FS
-     - model and extracted, ff_hot, decisions partly the solver's
+     - 1.17 %FS (0.78 with every decision resolved)
+     - model and extracted, tt, decisions partly the solver's
    * - Input noise, 1 Hz to 4 kHz, 85 C
      - at most 8 uVrms
      - 6.33 uVrms
@@ -173,10 +173,11 @@ worst corner of tt, ss_cold (ss, 1.71 V, 0 C, high R and C) and ff_hot (ff,
      - 0.130 mm2
      - layout
 
-Every figure except the peak SNDR comes from one clean-clone CI run (README),
-in which each decision of the modulator bench was resolved at the strobe; the
-peak SNDR comes from ``make plots``. The model agreement was read on circuits
-whose comparator decisions the solver could still take (README). The trimmed
+Every figure except the peak SNDR comes from the clean-clone CI run CI-5
+(README), in which each decision of the modulator bench was resolved at the
+strobe; the peak SNDR comes from ``make plots``. The model agreement was read
+on circuits whose comparator decisions the solver could still take; with
+every decision resolved (CI-4) it read 0.78 %FS at each corner (README). The trimmed
 offset and its drift are over seeds 1 to 10 at tt, the drift over 0 and 85 C
 at 1.71 and 1.89 V with the code found at 27 C and 1.8 V. The worst drift
 (seed 2 at 85 C and 1.89 V) carries a numerical error of the loop-filter

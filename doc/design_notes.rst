@@ -1295,3 +1295,17 @@ back to the solver's own steps at the strobe for CI, ``make agree_resolved``
 runs them with the grid, and ``model_agree_strobe_steps`` stands in
 ``signoff/pending`` with these figures. KLU and the side-by-side recipe
 stay.
+
+The clean-clone run CI-5 (commit b5968a4), the same tree without the grid
+in model_agree's circuits, took 3870 s and 467.4 CPU-minutes: inside
+4,200 s, over the 3,600 s aim. The dsm rows ended at 3,406 s and the three
+faults then took 420 s with few processes running. Its quarter-scale means
+read 1.23 %FS at tt (0.06 in CI-2), 0.52 at ss_cold (1.69) and 1.25 at
+ff_hot (1.65), each within the window's scatter; the modulator bench took
+3,305 CPU-s against 3,646 in CI-2 and full_scale 1,908 against 2,272, while
+trim and offset, which keep Sparse, took 13% more than in CI-2 on the same
+decks and trim_carry 12% less: beside the other runs a run's CPU moves by
+that much. The recipe that runs pytest and both configurations
+side by side without a jobserver met the trim flow's rows in CI-4 and CI-5,
+which settles the open point of the section "Configurations side by side
+broke the trim flow".

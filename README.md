@@ -30,21 +30,18 @@ block decks at the same corner on that netlist. Items still open are listed
 in `signoff/pending`, which every run prints. Only `SIGNOFF PASS` is signed
 off.
 
-Every figure below comes from the clean-clone CI run of commit 4389455
-("CI-2", `bash .ci/run` beside the shared folder with an empty HOME, 8 cores,
-nothing else running). It ended SIGNOFF PASS on `signoff/core.toml` and
-SIGNOFF OPEN on `signoff/dsm.toml` with only `decisions_against_preamp`
-open, in 4439 s. Its last step, the time table, failed on a folder that holds
-no runs, so the run exited non-zero; the commits after it mend that and run
-the two configurations and pytest side by side, and change no bench, circuit
-or figure. The runs after it are recorded under CI time below.
+Every figure below comes from the clean-clone CI run of commit b5968a4
+("CI-5", `bash .ci/run` in a fresh clone with an empty HOME, 8 cores, nothing
+else running). It passed: SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN
+on `signoff/dsm.toml` with only `decisions_against_preamp` open, in 3870 s.
+The runs before it are recorded under CI time below.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| function_typical | at most 2 %FS | 0.06 %FS | tt, quarter scale | met |
-| function_corners | at most 2 %FS | 1.69 %FS (0.06 tt, 1.65 ff_hot) | ss_cold | met |
+| function_typical | at most 2 %FS | 1.23 %FS | tt, quarter scale | met |
+| function_corners | at most 2 %FS | 1.25 %FS (1.23 tt, 0.52 ss_cold) | ff_hot | met |
 | power | at most 130 uW | 56.1 uW | tt | met |
-| decisions_against_preamp (project) | 0 | 1 at ff_hot (1.21 mV), 0 at tt and ss_cold | quarter scale | pending, the comparator's own |
+| decisions_against_preamp (project) | 0 | 1 at ff_hot (1.15 mV), 0 at tt and ss_cold | quarter scale | pending, the comparator's own |
 | offset_untrimmed_sigma | at most 2000 uV | 360 uV sigma | tt, 20 seeds, code 128 | met |
 | offset_settled (project) | at most 5 uV | 0.93 uV | tt, 20 seeds | met |
 | offset_trimmed | within +-150 uV | -47.4 to +51.5 uV | tt, 10 seeds | met |
@@ -56,11 +53,11 @@ or figure. The runs after it are recorded under CI time below.
 | trim_carry (project) | above 0 uV | 70.5 to 109.8 uV | tt, 20 seeds, trim_carry bench | met |
 | trim_dac_settled, trim_dac_settled_seeds (project) | at most 5 uV | 3.43 uV at ff_hot, 0.97 uV over 20 seeds | 27 C | met |
 | noise | at most 8 uVrms | 6.33 uVrms (5.75 tt, 5.20 ff_hot) | ss_cold, 85 C, .noise estimate | met |
-| sndr | at least 72 dB | 83.80 dB (85.48 tt, 85.90 ss_cold) | ff_hot, -6 dBFS, model | met |
-| sndr_stretch (stretch) | at least 80 dB | 83.80 dB | ff_hot, model | met |
-| g1_input_swing | at most 80 mVpp | 66.4 mVpp (58.7 tt, 50.5 ss_cold) | ff_hot, model | met |
-| model_agreement | at most 2 %FS | 1.17 %FS (0.78 tt, 0.39 ss_cold) | ff_hot, circuits without strobe breakpoints | met, `model_agree_strobe_steps` pending |
-| full_scale_ff (project) | at most 2 %FS | 1.17 %FS (means 0.80859 and 0.39844) | ff_hot | met |
+| sndr | at least 72 dB | 83.16 dB (85.65 tt, 85.56 ss_cold) | ff_hot, -6 dBFS, model | met |
+| sndr_stretch (stretch) | at least 80 dB | 83.16 dB | ff_hot, model | met |
+| g1_input_swing | at most 80 mVpp | 69.0 mVpp (56.2 tt, 50.4 ss_cold) | ff_hot, model | met |
+| model_agreement | at most 2 %FS | 1.17 %FS (0.78 ss_cold, 0.78 ff_hot) | tt, circuits without strobe breakpoints | met, `model_agree_strobe_steps` pending |
+| full_scale_ff (project) | at most 2 %FS | 0 %FS (means 0.8125 and 0.40625) | ff_hot | met |
 | trim_bench, trim_reset, trim_routed, trim_setup, trim_hold | as before | 0, 0, 0, 17.03 ns, 0.149 ns | RTL and flow | met |
 | core (signoff/core.toml) | DRC, LVS, G1 gain at least 8 | SIGNOFF PASS | extracted core | SIGNOFF PASS |
 
@@ -69,12 +66,13 @@ over 1 mV and the extra evaluations at the rising clk edge, over the 512
 counted clocks. The modulator and full_scale runs put a breakpoint every
 400 ps from 3 to 17 ns after each strobe of the counted clocks, so the solver
 takes none of their decisions. model_agree's fifteen circuits run without
-them, and their solver took 292 to 380 of 2560 decisions a corner against the
-preamp. With the breakpoints (`make agree_resolved`) the agreement at ss_cold
-was 0.78 %FS with none against the preamp (a `signoff sim` run; tt and ff_hot
-were not run that way).
+them in CI, and their solver took 306 to 363 of 2560 decisions a corner
+against the preamp in CI-5. With the breakpoints (CI-4, commit 9fbbe07) the
+agreement read 0.78 %FS at every corner, with 1, 0 and 1 decisions against
+the preamp at tt, ss_cold and ff_hot (1.12 and 1.11 mV, the kick), but that
+run took 4583 s.
 
-The four planted faults were caught in CI-2: `tests/faults/c1_plates_short.patch`
+The four planted faults were caught in CI-5: `tests/faults/c1_plates_short.patch`
 (C1 with 23 unit plates a half in place of 33) makes `g1_input_swing` fail,
 `tests/faults/trim_count_short.patch` makes `trim_bench` report failed
 checks, `tests/faults/trim_msb_swapped.patch` makes `trim_span` fail, and
@@ -82,54 +80,57 @@ checks, `tests/faults/trim_msb_swapped.patch` makes `trim_span` fail, and
 
 ### CI time
 
-CI-2 took 4439 s of wall time on 8 cores with nothing else running, over the
-3,600 s aim and the 4,200 s bound (`ci_time` in `signoff/pending`); the
-clean-clone run with model_agree's breakpoints was on course for about
-80 minutes. The table below is `tools/run_times.py` on CI-2's own folders:
-CPU is what each run's simulations printed (27,348 CPU-s, 456 CPU-minutes, so
-two cores would need at least 3.8 hours), wall is summed over the runs of a
-bench, and runs without ngspice print no CPU line. full_scale, handed out
-after model_agree by signoff's row order, ran alone for the run's last
-minutes.
+CI-5 took 3870 s of wall time and 467.4 CPU-minutes (the shell's `times`
+over every child) on 8 cores with nothing else running: inside the 4,200 s
+that a landing must keep, over the 3,600 s aim (`ci_time` in
+`signoff/pending`). Its simulations printed 26,581 CPU-s, so two cores would
+need at least 3.7 hours. pytest and the core configuration ran beside the
+dsm configuration; the dsm rows ended at 3,406 s and its three faults took
+420 s after them, at low use of the cores. model_agree's runs are handed out
+about 1,400 s into the dsm configuration, after the trim runs, by the locked
+rows' order.
 
-A later clean-clone run (CI-3, commit 3ac2c75) ran pytest and both
-configurations side by side and model_agree's circuits at a lower priority.
-It reached the end of the dsm configuration in about 3,810 s with every other
-row met or pending as in CI-2, but under `make -j` the trim flow's own make took the jobserver and
-failed, so trim_routed, trim_setup and trim_hold gave no value and the run
-failed. The configurations run one after the other again; the lower priority
-of model_agree's circuits stays. No clean-clone run of the final tree
-(CI-2's benches with that priority and the time table's folder fix) finished.
+The run before it, CI-4 (commit 9fbbe07), carried the strobe breakpoints in
+model_agree's fifteen circuits as well, with KLU: 4583 s and 562.9
+CPU-minutes, model_agree alone 16,569 CPU-s against 8,434 in CI-5. CI-2
+(commit 4389455, configurations one after the other, Sparse 1.3, full_scale
+in one process) took 4439 s; CI-3 (commit 3ac2c75, configurations under
+`make -j`) reached about 3,810 s but the trim flow's make took the jobserver
+and failed.
+
+The tables below are `tools/run_times.py` on CI-5's own folders: CPU is what
+each run's simulations printed, wall is summed over the runs of a bench, and
+runs without ngspice print no CPU line.
 
 `build/signoff/core`:
 
 | Bench | Runs | CPU s of the simulations | Wall s, summed over runs | Longest run, s |
 |---|---|---|---|---|
-| faults | 1 | 0 (1 runs print none) | 38 | 38 |
-| spec/core_gain | 3 | 0 (3 runs print none) | 24 | 8 |
-| all | 4 | 0 | 62 | |
+| spec/core_gain | 3 | 0 (3 runs print none) | 56 | 20 |
+| faults | 1 | 0 (1 runs print none) | 52 | 52 |
+| all | 4 | 0 | 108 | |
 
 `build/signoff/dsm`:
 
 | Bench | Runs | CPU s of the simulations | Wall s, summed over runs | Longest run, s |
 |---|---|---|---|---|
-| spec/model_agree | 3 | 9498 | 5077 | 1747 |
-| spec/trim | 10 | 6293 | 5376 | 681 |
-| spec/trim_carry | 20 | 2333 | 5682 | 351 |
-| spec/modulator | 3 | 3646 | 4960 | 1664 |
-| spec/full_scale | 1 | 2272 | 2123 | 2123 |
-| spec/offset | 20 | 1429 | 1464 | 78 |
-| faults | 3 | 0 (3 runs print none) | 723 | 369 |
-| spec/trim_dac | 3 | 496 | 614 | 213 |
-| spec/trim_flow | 1 | 0 (1 runs print none) | 542 | 542 |
-| spec/model_sndr | 3 | 537 | 337 | 138 |
-| spec/trim_bench | 1 | 0 (1 runs print none) | 503 | 503 |
-| faults/trim_msb_swapped/run/spec/trim_dac | 3 | 413 | 456 | 201 |
-| faults/c1_plates_short/run/spec/model_sndr | 3 | 424 | 177 | 62 |
-| faults/trim_count_short/run/spec/trim_bench | 1 | 0 (1 runs print none) | 198 | 198 |
-| spec/noise | 3 | 7 | 10 | 4 |
+| spec/model_agree | 3 | 8434 | 5150 | 1781 |
+| spec/trim | 10 | 7134 | 6075 | 962 |
+| spec/modulator | 3 | 3305 | 4502 | 1555 |
+| spec/trim_carry | 20 | 2046 | 2089 | 116 |
+| spec/full_scale | 1 | 1908 | 996 | 996 |
+| spec/offset | 20 | 1615 | 1781 | 116 |
+| spec/trim_dac | 3 | 580 | 898 | 318 |
+| faults | 3 | 0 (3 runs print none) | 768 | 373 |
+| spec/model_sndr | 3 | 602 | 456 | 160 |
+| faults/trim_msb_swapped/run/spec/trim_dac | 3 | 481 | 489 | 173 |
+| faults/c1_plates_short/run/spec/model_sndr | 3 | 468 | 194 | 70 |
+| spec/trim_flow | 1 | 0 (1 runs print none) | 268 | 268 |
+| spec/trim_bench | 1 | 0 (1 runs print none) | 261 | 261 |
+| faults/trim_count_short/run/spec/trim_bench | 1 | 0 (1 runs print none) | 222 | 222 |
+| spec/noise | 3 | 8 | 11 | 4 |
 | spec/trim_reset | 1 | 0 (1 runs print none) | 0 | 0 |
-| all | 79 | 27348 | 28243 | |
+| all | 79 | 26581 | 24159 | |
 
 ### Changes timed for CI
 
@@ -147,6 +148,11 @@ design notes give the full runs.
 | No breakpoints in the 64 settling clocks | modulator, tt | 1167 | 1104 | mean 0.16406 and 0.16797; 1 and 0 decisions against the preamp |
 | Strobe breakpoints in model_agree's circuits | model_agree, one circuit | about 360 | 1019 to 1221 | 0.78 %FS at ss_cold with them; not kept for CI |
 | Full and half scale as two processes | full_scale, ff_hot | two transients in one process | 790 s wall each, side by side | 0.78 and 1.17 %FS (three changes at once, design notes) |
+| KLU in place of Sparse 1.3 (whole-circuit and model block decks) | one model_agree circuit with the strobe grid, 80 clocks, four runs side by side | 117.8 | 103.5 | modulator at tt: 825 and 705 CPU-s, mean 3 counts apart in 512 (0.06 and 1.23 %FS), power 56.14 and 56.06 uW |
+| The same | offset, 20 seeds | 1353 | 1335 | every seed's offset alike to six digits; the loop-filter benches keep Sparse |
+| Strobe grid of 0.6 or 1 ns in place of 0.4 ns | one model_agree circuit, ff_hot | 789 (KLU) and 890 | 692 (KLU) and 704 | 7 and 17 decisions against the preamp (up to 31.5 mV) against 1 (1.1 mV); not kept |
+| Strobe grid in model_agree's fifteen circuits, with KLU (CI-4) | model_agree, whole run | 9,498 (CI-2) | 16,569 | 0.78 %FS at every corner; CI 4583 s; not kept for CI |
+| pytest and the core configuration beside the dsm configuration | make test | one after the other | side by side, no jobserver | the trim flow's rows met in CI-4 and CI-5 |
 
 The model's block decks, which every model_sndr, model_agree and trim run
 repeats, took 150 CPU-s of a model_sndr run at tt (the three comparator
