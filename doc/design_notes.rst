@@ -1309,3 +1309,12 @@ that much. The recipe that runs pytest and both configurations
 side by side without a jobserver met the trim flow's rows in CI-4 and CI-5,
 which settles the open point of the section "Configurations side by side
 broke the trim flow".
+
+The model rows moved between CI-2 and CI-5 with nothing in the model
+changed: at ff_hot the SNDR read 83.16 against 83.80 dB and the swing at
+G1's input 69.0 against 66.4 mVpp, and at ss_cold 85.56 against 85.90 dB.
+The block decks under KLU give parameters within 0.01 to 0.03% of Sparse's
+(Cf2 and the comparator offset at tt), and that is enough to send the model's
+noisy run down another path, so these two figures carry a scatter of about
+0.6 dB and 4% of their own, which their rows' margins (11 dB and 11 mVpp)
+hold.
