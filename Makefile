@@ -4,7 +4,7 @@ CROSSED := ss_cold_lowrc ss_hot_highrc ff_hot_lowrc_lowvdd ff_cold_highrc
 PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all modulator test pytest layout signoff blocks crossed agree_resolved sizing png plots clean
+.PHONY: all modulator test pytest layout signoff blocks crossed agree_resolved convergence sizing png plots clean
 
 all: test
 
@@ -65,11 +65,31 @@ crossed: layout
 	  for bench in g1_gain phases_gap refsw_settle comparator_dither comparator_offset; do \
 	    signoff sim bench/crossed.toml $$bench --corner $$corner --samples 0 || exit 1; done; done
 
-# model_agree's circuits with the strobe breakpoints, too long for CI
+# model_agree's circuits with each corner's strobe grid (STROBE in bench/model_agree.py), not in CI
 agree_resolved: layout
 	@for corner in $(CORNERS); do \
 	  MODEL_AGREE_STROBE_STEPS=1 signoff sim signoff/dsm.toml model_agree --corner $$corner \
 	    --out build/agree_resolved/$$corner || exit 1; done
+
+# The loop-filter decks that CI runs, each again at reltol 1e-5: trim_dac at its three corners,
+# the offset and carry decks of seeds 1 to 3 at tt, and seeds 1 and 2 of the trim run (the DAC
+# deck and the five points, seed 2 at 85 C and 1.89 V among them). Writes
+# build/convergence/table/table.rst, which the design notes keep.
+CONVERGENCE := build/convergence
+# The candidate that held the offset decks of seeds 1 and 2 and seed 2's worst trim point within 2.2 uV
+CONVERGENCE_SETTINGS ?= --setting "r4t7=.options reltol=1e-4 trtol=7"
+convergence: layout
+	@mkdir -p $(CONVERGENCE); status=0; \
+	signoff sim signoff/dsm.toml trim --corner tt --samples 2 --out $(CONVERGENCE)/trim \
+	  > $(CONVERGENCE)/trim.log 2>&1 & pids=$$!; \
+	signoff sim signoff/dsm.toml trim_dac --samples 0 --out $(CONVERGENCE)/trim_dac \
+	  > $(CONVERGENCE)/trim_dac.log 2>&1 & pids="$$pids $$!"; \
+	signoff sim signoff/dsm.toml offset trim_carry --corner tt --samples 3 --out $(CONVERGENCE)/seeds \
+	  > $(CONVERGENCE)/seeds.log 2>&1 & pids="$$pids $$!"; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	tail -n 3 $(CONVERGENCE)/trim.log $(CONVERGENCE)/trim_dac.log $(CONVERGENCE)/seeds.log; exit $$status
+	$(PYTHON) bench/convergence.py $(CONVERGENCE)/table $(CONVERGENCE)/trim_dac $(CONVERGENCE)/seeds \
+	  $(CONVERGENCE)/trim $(CONVERGENCE_SETTINGS)
 
 clean:
 	rm -rf build

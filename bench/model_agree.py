@@ -32,6 +32,17 @@ DITHER_HIGH, DITHER_LOW = -1.0, 1.0  # rnd levels; rnd at or below zero drives d
 SIGNALS = 4  # bs, v1, v2, dith in bs.txt
 NICENESS = 10
 
+# STROBE BREAKPOINTS
+# Corners every gap from 3 ns after each counted strobe, in sources of four corners each, the form
+# of bench/strobe_steps.spice. Each corner's gap is the widest at which one circuit at xin 0 took no
+# decision against the preamp beyond the kick (design notes, "Strobe gap, solver and gating for
+# model_agree, timed"): 0.6 ns at tt (0.8 ns took one on 22 mV) and 1 ns at ss_cold (1.6 ns took
+# 19); ff_hot, whose latch is fastest, keeps 0.4 ns (0.6 ns took 7). Each window ends 3 to 6 ns
+# past the slowest decision of the corner's 2560 in the clean-clone run CI-4 (18.6, 24.3 and
+# 13.8 ns): 21.6 ns at tt, 30 ns at ss_cold and 17 ns at ff_hot.
+STROBE_FROM = 3e-9
+STROBE = {"tt": (0.6e-9, 8), "ss_cold": (1.0e-9, 7), "ff_hot": (0.4e-9, 9)}  # gap, sources
+
 running = set()
 lock = threading.Lock()
 stopping = threading.Event()
@@ -39,7 +50,27 @@ stopping = threading.Event()
 
 # TRANSISTOR SIDE
 
-def write_deck(folder, xin, bits, header, netlist, resolved=False):
+def strobe_sources(gap, sources, first=STROBE_FROM):
+    """Idle PULSE sources whose corners fall every gap from first after each strobe of the
+    counted clocks: four corners a source, a period of one clock."""
+    if not gap > 0 or sources < 1:
+        raise ValueError(f"strobe grid: gap {gap} s and {sources} sources")
+    lines = [".param strobe_start={nskip*ts}"]
+    for source in range(sources):
+        delay = first + 4 * source * gap
+        lines.append(f"vbp{source} bp{source} 0 pulse(0 1 {{strobe_start+{delay:.6g}}} {gap:.6g} {gap:.6g} "
+                     f"{gap:.6g} {{ts}})")
+    return lines
+
+
+def corner_strobe(corner):
+    """The strobe grid of a locked corner; another corner has none and fails."""
+    if corner not in STROBE:
+        raise ValueError(f"no strobe grid for corner {corner!r}; the grids are set for {', '.join(STROBE)}")
+    return strobe_sources(*STROBE[corner])
+
+
+def write_deck(folder, xin, bits, header, netlist, strobe=()):
     times, levels = dither_pwl(bits, TS, DITHER_DELAY, DITHER_HIGH, DITHER_LOW)
     points = np.column_stack((times, levels)).ravel()
     lines = [
@@ -55,7 +86,7 @@ def write_deck(folder, xin, bits, header, netlist, resolved=False):
         ".endc",
         "",
         f".include {ROOT / 'bench/model_agree_circuit.spice'}",
-        *([f".include {ROOT / 'bench/strobe_steps.spice'}"] if resolved else []),
+        *(["", "* STROBE BREAKPOINTS, this corner's grid (bench/model_agree.py)", *strobe] if strobe else []),
         ".end",
     ]
     folder.mkdir(parents=True, exist_ok=True)
@@ -161,6 +192,7 @@ def main():
     resolved = os.environ.get("MODEL_AGREE_STROBE_STEPS", "0")
     if resolved not in ("0", "1"):
         raise ValueError("MODEL_AGREE_STROBE_STEPS: 0 or 1")
+    strobe = corner_strobe(os.environ.get("SIGNOFF_CORNER", "")) if resolved == "1" else ()
     start = time.monotonic()
 
     # The block runs come first, so that a failed measurement stops the bench early.
@@ -172,7 +204,7 @@ def main():
     dither = lfsr_bits(CLOCKS)
     folders = {point: run / point for point in POINTS}
     for point, xin in POINTS.items():
-        write_deck(folders[point], xin, dither, header, netlist, resolved == "1")
+        write_deck(folders[point], xin, dither, header, netlist, strobe)
     walls = simulate_all(folders, workers)
 
     # Both sides start with int1 at zero, from the deck's .ic, and int2 where the operating point

@@ -6,10 +6,10 @@
 .param vdiff={xin*fullscale}
 .include bench/modulator_circuit.spice
 
-* These circuits run without bench/strobe_steps.spice unless model_agree.py adds it (make
-* agree_resolved). With it, and KLU, the clean-clone run CI-4 took 4583 s on 8 cores, over the
-* 4,200 s that a landing must keep: the fifteen circuits took 16,569 CPU-s, about 1,070 each
-* beside the rest of the run. Without it the solver took 292 to 380 of a corner's 2560
+* These circuits run without strobe breakpoints unless model_agree.py adds its corner's grid
+* (make agree_resolved; STROBE in bench/model_agree.py). With a 400 ps grid at every corner,
+* and KLU, the clean-clone run CI-4 took 4583 s on 8 cores, over the 4,200 s that a landing
+* must keep: the fifteen circuits took 16,569 CPU-s, about 1,070 each beside the rest of the run. Without it the solver took 292 to 380 of a corner's 2560
 * decisions against the preamp in CI-2; they are counted and printed. With it CI-4 read
 * 0.78 %FS at every corner, with 1, 1 and 0 decisions against at tt, ff_hot and ss_cold.
 .csparam vdiffc={vdiff}

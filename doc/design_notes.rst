@@ -1318,3 +1318,145 @@ The block decks under KLU give parameters within 0.01 to 0.03% of Sparse's
 noisy run down another path, so these two figures carry a scatter of about
 0.6 dB and 4% of their own, which their rows' margins (11 dB and 11 mVpp)
 hold.
+
+The faults' tail
+----------------
+
+Faults run after every specification run, and in CI-6 their three reruns
+took 319 s (``trim_msb_swapped``: the core's layout and extraction, then
+trim_dac at three corners, two at a time, each run one ngspice process with
+its five transients one after another), 201 s (``trim_count_short``: the
+trim bench's six cocotb tests one after another) and 157 s
+(``c1_plates_short``), with few cores busy.
+
+- trim_dac is now a command bench (``bench/trim_dac.py``): one start run
+  does ``bench/loop_start.spice`` at code 128 and -1 mV, as the deck did,
+  and echoes the state that it leaves; the five transients then run side by
+  side, each from that state (``bench/loop_state.spice`` holds the state's
+  parameters and the integrators' initial conditions). At tt it gave
+  CI-6's figures to the printed digit (step 88.8569 uV, span 11.3289 mV,
+  settling 1.22012 uV; carry 88.9299 against 88.9298 uV) in 49 s wall and
+  134 CPU-s run alone, against 279 s wall and 177 CPU-s for the deck in
+  CI-6 beside the other runs.
+- The trim bench runs its checks in three groups of cocotb tests, each in
+  its own Icarus process: 73 s wall at tt against 224 s, with no miss.
+
+Loop-filter figures against reltol 1e-5
+---------------------------------------
+
+The offset, trim_dac, trim_carry and trim decks read G1's cycle-averaged
+output, so the solver's error over a clock lands in the offset. Their step
+control (reltol 1e-3, trtol 20, a 20 ns cap) was set from runs at tt only.
+``bench/convergence.py`` runs a loop-filter deck that signoff wrote again,
+with signoff's start-up file, under other settings, and reads each figure
+with the benches' own post-processing; ``make convergence`` does so for the
+decks that CI runs (see the table below).
+
+Settings tried. Three decks that the clean-clone run CI-6 wrote (the offset
+bench's seeds 1 and 2 at tt, and seed 2 of the trim run at 85 C and 1.89 V
+with its code 137, the drift row's worst point), each under each setting,
+run with ``bench/convergence.py`` eight at a time beside up to five other
+ngspice runs on 8 cores, so the CPU seconds carry that load. Errors are
+offsets at the input against reltol 1e-5 (trtol 7, the default). The
+benches' own setting reproduced CI-6's figures exactly (-49.67 and
++271.88 uV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Seed 1, 27 C
+     - Seed 2, 27 C
+     - Seed 2, 85 C, 1.89 V
+     - CPU s
+   * - reltol 1e-5 (reference)
+     - -33.5 uV
+     - -736.5 uV
+     - 136.0 uV
+     - 545 + 524 + 553
+   * - benches' own: reltol 1e-3, trtol 20
+     - -16.1
+     - +12.9
+     - +135.9
+     - 91 + 83 + 359
+   * - reltol 1e-4, trtol 7
+     - -1.8
+     - +2.2
+     - +2.0
+     - 418 + 426 + 444
+   * - Gear, trtol 7
+     - -5.6
+     - +8.4
+     - +13.3
+     - 249 + 281 + 308
+   * - reltol 3e-4, trtol 7
+     - -11.1
+     - +21.2
+     - +5.3
+     - 340 + 315 + 301
+   * - trtol 7
+     - -20.8
+     - +64.7
+     - -108.9
+     - 137 + 108 + 143
+   * - reltol 1e-4, trtol 50
+     - -16.0
+     - -67.7
+     - -92.1
+     - 141 + 127 + 138
+   * - reltol 1e-4, trtol 200
+     - -16.7
+     - +13.0
+     - +73.3
+     - 73 + 72 + 81
+   * - reltol 1e-5, trtol 2000
+     - -15.8
+     - +13.4
+     - +48.8
+     - 78 + 64 + 87
+   * - fine points every 0.5 ns, 5 to 14.5 ns after each clk edge
+     - -15.6
+     - +15.3
+     - +55.4
+     - 181 + 178 + 186
+   * - reltol 1e-4, trtol 200 and the fine points
+     - -16.4
+     - +15.2
+     - +55.3
+     - 183 + 179 + 191
+
+What the error is. p2 closes 6.2 ns after clk rises and p1 6.3 ns after it
+falls (tt, 27 C), away from the clock source's own corners. Fine points
+across both edges, at the benches' tolerances, left the 27 C errors where
+they were (-15.6 and +15.3 uV) and halved the worst point's, at twice the
+CPU; so the edges are not the cause. A tighter Newton test alone (reltol
+1e-4 or 1e-5 with trtol raised so that the truncation tolerance stays the
+benches') left the 27 C errors too. Only the truncation tolerance brings the
+figures in, and not monotonically: between the benches' setting and
+reltol 1e-4 with trtol 7 the errors wander by tens of uV either way.
+
+The waveforms of seed 2 at 27 C, at the benches' setting and at reltol
+1e-5, both written over the measured window: at the benches' time points
+(2,145 in the window against 15,444), the reference's waveform averages to
+-8.933 and -8.928 mV over the two halves at -1 mV, against the reference's
+own -8.928 and -8.926 mV and the benches' -8.845 and -8.842 mV. So the
+average's sampling is not the error; the benches' state is. Read at the same
+instant of each clock (2 ns before the falling clk edge), int1 stands
+7.6 uV above the reference at -1 mV and 5.7 uV at +1 mV, every clock of the
+window, and G1's output 81 and 69 uV. int1's mean is set by the balance of
+R1's charge and Cf1's share over a clock, so a standing 6 to 8 uV is a charge
+error of about Cf1 times that, near 8 aC a clock: a thousandth of the
+switches' channel charge, which is what reltol 1e-3 allows on each device's
+charge. This is numerical, not a real overshoot through a switch: the
+reference settles to another value, so no switch or edge is resized.
+
+Cost. The one setting within 5 uV on all three decks, reltol 1e-4 with
+trtol 7, took 4.6 to 5.1 times the benches' CPU at 27 C (1.2 times at the
+worst point, where the benches' own run is slow). The loop-filter decks took
+11,375 of CI-5's 26,581 simulation CPU-s (trim 7,134, trim_carry 2,046,
+offset 1,615, trim_dac 580); at five times that, CI would need about
+45,000 more CPU-s, near 5,600 s more on 8 cores, against a run of 3,870 s
+and a bound of 4,200 s. Gear with trtol 7, the cheapest setting within
+15 uV, took about three times the CPU. The benches therefore keep their
+setting, and ``loop_filter_step_control`` stays in ``signoff/pending``
+with the table's worst error.

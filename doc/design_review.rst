@@ -413,3 +413,21 @@ exist.
        leak and the offset as means over whole periods.
      - To come: the clocked comparator deck
        (``comparator_cancellation_bounds`` in ``signoff/pending``)
+   * - The loop-filter benches' step control (reltol 1e-3, trtol 20, a 20 ns
+       cap), checked at tt only, misreads the offset at seed 2, 85 C and
+       1.89 V by about 136 uV, and settings between it and reltol 1e-5 err
+       by tens of uV either way; the halves' difference does not show it.
+     - high
+     - Partly built. ``make convergence`` runs every loop-filter deck that CI
+       runs at the benches' setting, at reltol 1e-5 and at reltol 1e-4 with
+       trtol 7, with signoff's start-up file, and writes each figure's error
+       and each run's CPU. The error is a standing offset of int1 (6 to
+       8 uV at 27 C), a charge error near 8 aC a clock; fine points across
+       the p1 and p2 edges did not remove it, and only the truncation
+       tolerance does. reltol 1e-4 with trtol 7 holds the decks measured so
+       far within 2.2 uV but costs about five times the CPU, which CI's
+       4,200 s cannot hold, so the benches keep their setting and the
+       convergence row is not built.
+     - ``make convergence`` and its table in the design notes ("Loop-filter
+       figures against reltol 1e-5"); ``loop_filter_step_control`` in
+       ``signoff/pending``

@@ -253,14 +253,55 @@ def test_check_log_missing(tmp_path):
         model_agree.check_log(tmp_path / "ngspice.log")
 
 
-def test_deck_carries_the_strobe_breakpoints_only_when_resolved(tmp_path):
+def test_deck_carries_the_strobe_breakpoints_only_when_given(tmp_path):
     write_deck = model_agree.write_deck
     bits = [0, 1, 1, 0]
+    grid = model_agree.corner_strobe("tt")
     plain = write_deck(tmp_path / "plain", 0.25, bits, tmp_path / "h.spice", tmp_path / "n.spice").read_text()
     resolved = write_deck(tmp_path / "resolved", 0.25, bits, tmp_path / "h.spice", tmp_path / "n.spice",
-                          resolved=True).read_text()
-    assert "strobe_steps.spice" not in plain
-    assert resolved.count("strobe_steps.spice") == 1
+                          grid).read_text()
+    assert "vbp0" not in plain
+    assert resolved.count("vbp0 ") == 1 and resolved.count(" pulse(") == len(grid) - 1
     assert resolved.rstrip().endswith(".end")
-    assert resolved.index("model_agree_circuit.spice") < resolved.index("strobe_steps.spice")
-    assert resolved.replace(f".include {model_agree.ROOT / 'bench/strobe_steps.spice'}\n", "") == plain
+    assert resolved.index("model_agree_circuit.spice") < resolved.index("vbp0")
+    assert [line for line in resolved.splitlines() if line not in plain.splitlines()][-len(grid):] == grid
+
+
+def corners_of(lines, ts=244e-9, nskip=0):
+    """Breakpoint times within one clock of the strobe from the PULSE lines (delay, rise, width, fall)."""
+    times = []
+    for line in lines[1:]:
+        inside = line[line.index("pulse(") + 6:line.rindex(")")].split()
+        delay = float(inside[2].strip("{}").split("+")[1])
+        rise, width, fall = (float(value) for value in inside[3:6])
+        assert inside[6] == "{ts}"
+        times += [delay, delay + rise, delay + rise + width, delay + rise + width + fall]
+    return times
+
+
+@pytest.mark.parametrize("gap, sources", [(1e-9, 2), (0.4e-9, 9), (0.6e-9, 8)])
+def test_strobe_sources_put_a_corner_every_gap(gap, sources):
+    lines = model_agree.strobe_sources(gap, sources)
+    assert lines[0] == ".param strobe_start={nskip*ts}"
+    times = corners_of(lines)
+    assert len(times) == 4 * sources
+    assert times[0] == pytest.approx(3e-9)
+    assert [b - a for a, b in zip(times, times[1:])] == pytest.approx([gap] * (4 * sources - 1))
+
+
+def test_corner_windows_cover_the_slowest_decisions():
+    # The slowest decisions of CI-4 at each corner, ns after the strobe
+    for corner, slowest in (("tt", 18.6e-9), ("ss_cold", 24.3e-9), ("ff_hot", 13.8e-9)):
+        assert corners_of(model_agree.corner_strobe(corner))[-1] >= slowest + 3e-9 - 1e-12
+
+
+@pytest.mark.parametrize("corner", ["nokit_tt", "", "TT"])
+def test_unknown_corner_has_no_strobe_grid(corner):
+    with pytest.raises(ValueError):
+        model_agree.corner_strobe(corner)
+
+
+@pytest.mark.parametrize("gap, sources", [(0.0, 4), (-1e-9, 4), (1e-9, 0)])
+def test_strobe_sources_bad_grid(gap, sources):
+    with pytest.raises(ValueError):
+        model_agree.strobe_sources(gap, sources)
