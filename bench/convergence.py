@@ -3,8 +3,8 @@
     python3 bench/convergence.py OUT SIMFOLDER... [--setting NAME=LINES]...
 
 Each SIMFOLDER is the --out folder of a `signoff sim` run of the offset, trim_carry, trim_dac or
-trim bench. Every deck that run wrote (each deck bench's run.sp, and each trim run's DAC deck and
-point decks) is run again here under each setting: "bench" as written, "reference" with
+trim bench. Every deck that run wrote (each deck bench's run.sp, trim_dac's start run and its five
+transients, and each trim run's DAC deck and point decks) is run again here under each setting: "bench" as written, "reference" with
 reltol 1e-5, and any setting given on the command line, whose lines go in ahead of the deck's
 first control section. The figures come from the benches' own post-processing. OUT gets
 table.json and table.rst, with each figure's difference from the reference and each run's CPU.
@@ -30,10 +30,9 @@ from tools.trim_dac import corrections, dac_figures, read_codes
 
 REFERENCE = ".options reltol=1e-5"
 SETTINGS = {"bench": "", "reference": REFERENCE}
-POSTS = {"offset": "bench/offset_post.py", "trim_carry": "bench/trim_carry_post.py",
-         "trim_dac": "bench/trim_dac_post.py"}
-FIGURES = {"offset": ["offset_uv"], "trim_carry": ["carry_uv"], "trim_dac": ["step_uv", "span_mv"],
-           "trim_dac_runs": ["step_uv", "span_mv"], "point": ["offset_uv"], "dac": ["null_uv"]}
+POSTS = {"offset": "bench/offset_post.py", "trim_carry": "bench/trim_carry_post.py"}
+FIGURES = {"offset": ["offset_uv"], "trim_carry": ["carry_uv"], "trim_dac_runs": ["step_uv", "span_mv"],
+           "point": ["offset_uv"], "dac": ["null_uv"]}
 POINT = re.compile(r"^offset_(\d+)c_(\d)v(\d+)$")  # offset_85c_1v89
 CONTROL = re.compile(r"(?m)^\.control\s*$")
 
@@ -68,7 +67,7 @@ def point_condition(stem):
 
 def cases(sim):
     """Every loop-filter deck of one signoff sim folder."""
-    sim = Path(sim)
+    sim = Path(sim).resolve()
     spice = sim / "spice"
     if not (spice / ".spiceinit").is_file():
         raise FileNotFoundError(f"{spice / '.spiceinit'}: no start-up file; is {sim} a signoff sim folder?")
@@ -190,7 +189,7 @@ def figures(case, folder, log, env):
 
 def run_all(found, settings, out, workers, reuse=False):
     """Every case under every setting, the longest kinds first; results by (case, setting)."""
-    order = {"point": 0, "trim_dac": 1, "trim_dac_runs": 1, "trim_carry": 2, "offset": 3, "dac": 4}
+    order = {"point": 0, "trim_dac_runs": 1, "trim_carry": 2, "offset": 3, "dac": 4}
     jobs = [(case, name) for name in settings for case in found]
     jobs.sort(key=lambda job: (job[1] == "bench", order[job[0].kind]))
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -263,6 +262,7 @@ def main(argv=None):
         if not found:
             raise SystemExit(f"--only {args.only!r}: no case")
     workers = len(os.sched_getaffinity(0))
+    args.out = args.out.resolve()
     args.out.mkdir(parents=True, exist_ok=True)
     results = run_all(found, settings, args.out, workers, args.reuse)
     rows = table(found, settings, results)

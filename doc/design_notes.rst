@@ -1450,13 +1450,195 @@ switches' channel charge, which is what reltol 1e-3 allows on each device's
 charge. This is numerical, not a real overshoot through a switch: the
 reference settles to another value, so no switch or edge is resized.
 
-Cost. The one setting within 5 uV on all three decks, reltol 1e-4 with
-trtol 7, took 4.6 to 5.1 times the benches' CPU at 27 C (1.2 times at the
-worst point, where the benches' own run is slow). The loop-filter decks took
-11,375 of CI-5's 26,581 simulation CPU-s (trim 7,134, trim_carry 2,046,
-offset 1,615, trim_dac 580); at five times that, CI would need about
-45,000 more CPU-s, near 5,600 s more on 8 cores, against a run of 3,870 s
-and a bound of 4,200 s. Gear with trtol 7, the cheapest setting within
-15 uV, took about three times the CPU. The benches therefore keep their
-setting, and ``loop_filter_step_control`` stays in ``signoff/pending``
-with the table's worst error.
+The table. ``make convergence`` at commit 5769a9b (trim_dac in its
+command form, rerun as such), eight ngspice runs at a time on 8 cores with
+model_agree's five circuits at ss_cold beside it for its last half hour,
+so the CPU seconds carry that load. The decks are those that signoff wrote
+for trim_dac at its three corners, the offset and trim_carry benches' seeds
+1 to 3 at tt, and the trim run's seeds 1 and 2 (its DAC deck's null, from
+which the search starts, and its five points with the code held: 129 and
+137). Errors are against reltol 1e-5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Figure
+     - reltol 1e-5
+     - Benches' setting, error
+     - reltol 1e-4, trtol 7, error
+     - CPU s: reltol 1e-5, benches', reltol 1e-4
+   * - trim_dac/ff_hot
+     - step, uV
+     - 79.11
+     - +0.24
+     - -0.03
+     - 803, 119, 598
+   * - trim_dac/ff_hot
+     - span, mV
+     - 10.087
+     - +0.028
+     - -0.004
+     - 803, 119, 598
+   * - trim_dac/ss_cold
+     - step, uV
+     - 99.37
+     - -0.29
+     - +0.13
+     - 858, 112, 606
+   * - trim_dac/ss_cold
+     - span, mV
+     - 12.668
+     - -0.037
+     - +0.016
+     - 858, 112, 606
+   * - trim_dac/tt
+     - step, uV
+     - 88.64
+     - +0.21
+     - +0.08
+     - 824, 129, 584
+   * - trim_dac/tt
+     - span, mV
+     - 11.302
+     - +0.027
+     - +0.010
+     - 824, 129, 584
+   * - offset/tt_sample_1
+     - offset, uV
+     - -33.52
+     - -16.15
+     - -1.80
+     - 396, 73, 266
+   * - offset/tt_sample_2
+     - offset, uV
+     - -736.48
+     - +12.93
+     - +2.18
+     - 396, 66, 305
+   * - offset/tt_sample_3
+     - offset, uV
+     - -104.53
+     - +30.59
+     - -1.28
+     - 405, 69, 287
+   * - trim_carry/tt_sample_1
+     - carry, uV
+     - 70.31
+     - +0.16
+     - +0.17
+     - 570, 87, 410
+   * - trim_carry/tt_sample_2
+     - carry, uV
+     - 82.46
+     - +0.30
+     - -0.67
+     - 577, 93, 395
+   * - trim_carry/tt_sample_3
+     - carry, uV
+     - 83.35
+     - +0.09
+     - +0.18
+     - 538, 91, 384
+   * - trim/tt_sample_1/dac
+     - null, uV
+     - -35.61
+     - -16.43
+     - -1.47
+     - 131, 31, 106
+   * - trim/tt_sample_1/offset_0c_1v71
+     - offset, uV
+     - 31.60
+     - +49.12
+     - -0.44
+     - 434, 69, 312
+   * - trim/tt_sample_1/offset_0c_1v89
+     - offset, uV
+     - 61.43
+     - -51.82
+     - -2.87
+     - 449, 70, 311
+   * - trim/tt_sample_1/offset_27c_1v8
+     - offset, uV
+     - 56.46
+     - -15.96
+     - -1.72
+     - 443, 61, 311
+   * - trim/tt_sample_1/offset_85c_1v71
+     - offset, uV
+     - 55.13
+     - +9.16
+     - -0.75
+     - 423, 73, 319
+   * - trim/tt_sample_1/offset_85c_1v89
+     - offset, uV
+     - 81.11
+     - -22.58
+     - +0.18
+     - 439, 77, 332
+   * - trim/tt_sample_2/dac
+     - null, uV
+     - -736.88
+     - +12.18
+     - +2.32
+     - 132, 32, 92
+   * - trim/tt_sample_2/offset_0c_1v71
+     - offset, uV
+     - -4.21
+     - +8.37
+     - -2.23
+     - 430, 70, 336
+   * - trim/tt_sample_2/offset_0c_1v89
+     - offset, uV
+     - -37.27
+     - +54.20
+     - -1.50
+     - 463, 72, 326
+   * - trim/tt_sample_2/offset_27c_1v8
+     - offset, uV
+     - 21.70
+     - +14.35
+     - +3.51
+     - 440, 67, 317
+   * - trim/tt_sample_2/offset_85c_1v71
+     - offset, uV
+     - 169.68
+     - -44.96
+     - +1.65
+     - 423, 66, 313
+   * - trim/tt_sample_2/offset_85c_1v89
+     - offset, uV
+     - 135.97
+     - +135.91
+     - +2.01
+     - 456, 209, 309
+
+What the table shows:
+
+- trim_dac's step and span and trim_carry's carry are differences of two
+  runs at the same conditions, and the error cancels in them: within
+  0.30 uV and 0.04 mV at the benches' setting. Those rows are read on a
+  converged figure now.
+- Every offset is not. At 27 C the benches' error is -16.2 to +30.6 uV (the
+  offset bench's seed 3 reads 30.6 uV high), at the drift points -52 to
+  +54 uV, and at seed 2, 85 C, 1.89 V +136 uV. The DAC deck's null, where
+  the search starts, is off by -16 and +12 uV; the search then finds the
+  code on the model, so the code itself may move by a step.
+- On reltol 1e-5, seed 1 trims to +56.5 uV and drifts by at most -24.9 uV
+  (the benches read +40.5 and +40.2), seed 2 trims to +21.7 uV and drifts
+  by at most +148.0 uV at 85 C and 1.71 V (the benches read +36.0 and
+  +235.8 at 85 C and 1.89 V). Both stay far inside the rows' 150 uV and
+  1 mV, but the benches' figures are not the circuit's to better than
+  about 50 uV at the drift points.
+- reltol 1e-4 with trtol 7 holds every figure of the table within 3.5 uV.
+
+Cost. That setting took 4.1 to 4.9 times the benches' CPU on every deck
+(1.5 times at the worst point, where the benches' own run is slow). Only the
+offsets need it: in CI-5 the offset bench took 1,615 CPU-s and the trim
+runs' points about 4,800 of the trim bench's 7,134, so at 4.1 and 4.5 times
+CI would need about 21,700 more CPU-s, near 2,700 s more on 8 cores,
+against a run of about 3,800 s and a bound of 4,200 s. Gear with trtol 7,
+the cheapest setting within 15 uV on the three decks tried first, took about
+three times the CPU. The benches therefore keep their setting for now,
+the convergence row is not built, and ``loop_filter_step_control`` stays in
+``signoff/pending`` with this table's worst error.

@@ -51,9 +51,10 @@ def test_point_condition_garbled(stem):
 def fake_sim(root):
     (root / "spice").mkdir(parents=True)
     (root / "spice" / ".spiceinit").write_text("set num_threads=1\n")
-    for bench, run in (("offset", "tt_sample_1"), ("trim_dac", "ss_cold_temp_27")):
-        (root / "spec" / bench / run).mkdir(parents=True)
-        (root / "spec" / bench / run / "run.sp").write_text(DECK)
+    (root / "spec" / "offset" / "tt_sample_1").mkdir(parents=True)
+    (root / "spec" / "offset" / "tt_sample_1" / "run.sp").write_text(DECK)
+    (root / "spec" / "trim_dac" / "ss_cold_temp_27").mkdir(parents=True)
+    (root / "spec" / "trim_dac" / "ss_cold_temp_27" / "start.sp").write_text(DECK)
     trim = root / "spec" / "trim" / "tt_sample_2"
     trim.mkdir(parents=True)
     for name in ("dac", "offset_27c_1v8", "offset_85c_1v89"):
@@ -68,6 +69,7 @@ def test_cases_finds_every_loop_filter_deck(tmp_path):
     assert found["trim/tt_sample_2/offset_85c_1v89"].kind == "point"
     assert (found["trim/tt_sample_2/offset_85c_1v89"].temp, found["trim/tt_sample_2/offset_85c_1v89"].vdd) == (85, 1.89)
     assert found["trim/tt_sample_2/dac"].kind == "dac"
+    assert found["trim_dac/ss_cold_temp_27"].kind == "trim_dac_runs"
 
 
 def test_cases_without_start_up_file_fails(tmp_path):

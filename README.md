@@ -180,9 +180,12 @@ extraction, `make png` redraws `doc/core_layout.png` from the layout,
 `make sizing` runs the loop model's sizing script, `make blocks` runs the
 block benches (G1, trim DAC steps, phases, switches, comparator offset over 20
 seeds and its dither steps), `make crossed` runs them at the crossed
-corners, `make agree_resolved` runs model_agree with the strobe breakpoints at
-the three corners (16,569 CPU-s in CI-4, too long for CI), and `make plots` redraws the datasheet's curves from the model at
-each corner. `python3 bench/trim/make_cases.py` writes the trim bench's
+corners, `make agree_resolved` runs model_agree with each corner's strobe grid
+(a 400 ps grid at every corner took 16,569 CPU-s in CI-4, too long for CI),
+`make convergence` runs every loop-filter deck that CI runs again at
+reltol 1e-5 and writes the convergence table
+(`build/convergence/table/table.rst`, about an hour on 8 cores), and
+`make plots` redraws the datasheet's curves from the model at each corner. `python3 bench/trim/make_cases.py` writes the trim bench's
 parameter sets (`tests/cases/trim_params.json`) from the trim command's block
 runs.
 
