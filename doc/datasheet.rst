@@ -181,8 +181,7 @@ every decision resolved (CI-4) it read 0.78 %FS at each corner (README). The tri
 offset and its drift are over seeds 1 to 10 at tt, the drift over 0 and 85 C
 at 1.71 and 1.89 V with the code found at 27 C and 1.8 V. These offsets
 are read with the loop-filter benches' step control, which the convergence
-table of the design notes (``make convergence``, extracted core, commit
-5769a9b) shows to misread offsets against reltol 1e-5 by -16 to +31 uV at
+table of the design notes (``make convergence``, extracted core) shows to misread offsets against reltol 1e-5 by -16 to +31 uV at
 27 C and by up to +136 uV at the drift points (seed 2 at 85 C and 1.89 V).
 On reltol 1e-5, seeds 1 and 2 trim to +56.5 and +21.7 uV and drift by at
 most -24.9 and +148.0 uV. The trim span, step and carry agree with reltol

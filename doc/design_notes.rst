@@ -1341,6 +1341,30 @@ trim bench's six cocotb tests one after another) and 157 s
 - The trim bench runs its checks in three groups of cocotb tests, each in
   its own Icarus process: 73 s wall at tt against 224 s, with no miss.
 
+model_agree's strobe grid by corner
+-----------------------------------
+
+The 400 ps grid was set by ff_hot, whose latch is fastest, and carried to
+every corner; the gap table above shows tt and ss_cold taking no decision
+against the preamp at 0.6 and 1 ns. ``bench/model_agree.py`` now holds a grid
+for each corner (``STROBE``): 0.4 ns to 17 ns at ff_hot, 0.6 ns to 21.6 ns
+at tt and 1 ns to 30 ns at ss_cold, each window ending 3 to 6 ns past the
+slowest decision of its corner in CI-4 (13.8, 18.6 and 24.3 ns; the old
+window ended at 17.4 ns and left the slowest decisions at tt and ss_cold on
+the solver's steps). ``make agree_resolved`` runs it; CI does not yet.
+
+At ss_cold (``signoff sim`` of model_agree with the grid, schematic blocks
+and extracted core, beside eight other ngspice runs for most of its half
+hour) the five circuits took no decision against the preamp in 2560, with
+4 extra evaluations, and read 0.78 %FS, in 3,355 CPU-s, against 5,365 CPU-s
+for the same corner's circuits with the 400 ps grid in CI-4 and 2,680 with
+no grid in CI-6. tt and ff_hot were not run with their grids here; ff_hot
+keeps the 400 ps grid, whose circuits took 5,406 CPU-s in CI-4. From CI-4
+less this saving, and from CI-6 plus the grids' cost, a clean-clone run with
+every corner's grid would end near 4,000 to 4,250 s, too close to the
+4,200 s bound to land on one run, so ``model_agree_strobe_steps`` stays
+pending with these figures.
+
 Loop-filter figures against reltol 1e-5
 ---------------------------------------
 
@@ -1450,8 +1474,9 @@ switches' channel charge, which is what reltol 1e-3 allows on each device's
 charge. This is numerical, not a real overshoot through a switch: the
 reference settles to another value, so no switch or edge is resized.
 
-The table. ``make convergence`` at commit 5769a9b (trim_dac in its
-command form, rerun as such), eight ngspice runs at a time on 8 cores with
+The table. ``make convergence``'s signoff runs at commit 5769a9b (trim_dac
+run again in its command form) and its reruns with ``bench/convergence.py``
+as committed in ff4af74, eight ngspice runs at a time on 8 cores with
 model_agree's five circuits at ss_cold beside it for its last half hour,
 so the CPU seconds carry that load. The decks are those that signoff wrote
 for trim_dac at its three corners, the offset and trim_carry benches' seeds

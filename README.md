@@ -153,6 +153,10 @@ design notes give the full runs.
 | Strobe grid of 0.6 or 1 ns in place of 0.4 ns | one model_agree circuit, ff_hot | 789 (KLU) and 890 | 692 (KLU) and 704 | 7 and 17 decisions against the preamp (up to 31.5 mV) against 1 (1.1 mV); not kept |
 | Strobe grid in model_agree's fifteen circuits, with KLU (CI-4) | model_agree, whole run | 9,498 (CI-2) | 16,569 | 0.78 %FS at every corner; CI 4583 s; not kept for CI |
 | pytest and the core configuration beside the dsm configuration | make test | one after the other | side by side, no jobserver | the trim flow's rows met in CI-4 and CI-5 |
+| trim_dac as one start run and its five transients side by side (was one deck) | trim_dac, tt, alone | 177 in CI-6, 279 s wall | 134, 49 s wall | CI-6's step, span and settling to the printed digit |
+| The trim bench's six cocotb tests in three Icarus processes | trim_bench | 224 s wall | 73 s wall | no miss in either |
+| Each corner's strobe grid (0.6 ns at tt, 1 ns at ss_cold, 0.4 ns at ff_hot) in place of 400 ps everywhere | model_agree, ss_cold | 5,365 (CI-4) | 3,355 | 0 decisions against the preamp, 0.78 %FS; not in CI yet |
+| reltol 1e-4 with trtol 7 in the loop-filter decks (convergence table) | offset, trim points, trim_dac, trim_carry | 61 to 129 a deck | 266 to 606 a deck | every figure within 3.5 uV of reltol 1e-5 against up to 136 uV; not kept for CI's time |
 
 The model's block decks, which every model_sndr, model_agree and trim run
 repeats, took 150 CPU-s of a model_sndr run at tt (the three comparator
