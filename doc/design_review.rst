@@ -343,7 +343,11 @@ exist.
        model_agree's fifteen circuits carry it only in ``make
        agree_resolved``: the clean-clone run CI-4 with it took 4583 s, over
        the 4,200 s bound, and read 0.78 %FS at every corner with 1, 0 and 1
-       decisions against the preamp (the kick).
+       decisions against the preamp (the kick). Each corner now has its own
+       grid for ``make agree_resolved`` (0.6 ns at tt, 1 ns at ss_cold,
+       0.4 ns at ff_hot, each window 3 to 6 ns past the corner's slowest
+       decision); at ss_cold it took no decision against the preamp in 2560
+       and 3,355 CPU-s against 5,365 with the 400 ps grid. It is not in CI.
      - ``decisions_against_preamp`` and ``extra_evaluations`` printed by
        ``modulator``, ``full_scale`` and ``model_agree``; the ss_cold pair,
        the gap table and CI-4 in the design notes;
