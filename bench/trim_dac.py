@@ -16,11 +16,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from bench.trim import trim
 from bench.trim.trim import Simulations, log_values, pool_size
 from tools.figures import emit
 from tools.trim_dac import corrections, dac_figures, read_codes
 
-LOOP_SETTLE = 32
+LOOP_SETTLE = trim.LOOP_SETTLE
 XLOW, XHIGH = -1e-3, 1e-3
 # Transients: the values file's name, the input, the code
 TRANSIENTS = (("y128low", XLOW, 128), ("y128high", XHIGH, 128), ("y0", 0.0, 0), ("y127", 0.0, 127),
@@ -34,23 +35,10 @@ NAME = re.compile(r"^[a-z][a-z0-9]*$")
 
 
 def deck(header, netlist, control, start):
-    """The loop filter with the trim code and the loop's start; loop_start's own runs only if start."""
-    include = "loop_start.spice" if start else "loop_state.spice"
-    return f"""* trim_dac
-.include {header}
-.include {netlist}
-.param vdiff=-1m nsettle={LOOP_SETTLE} nshot=16 navg=32
-.include {ROOT}/bench/offset_circuit.spice
-.include {ROOT}/bench/trim_code.spice
-.include {ROOT}/bench/{include}
-.csparam nsettlec={{nsettle}} navgc={{navg}} vdiffc={{vdiff}}
-
-.control
-set num_threads=1
-{control}
-.endc
-.end
-"""
+    """The trim run's loop-filter deck (bench/trim/trim.py) from the header file; loop_start's own
+    runs only if start, else the state that control sets."""
+    return trim.deck(Path(header).read_text(), netlist, control,
+                     "loop_start.spice" if start else "loop_state.spice", "trim_dac")
 
 
 def start_control():

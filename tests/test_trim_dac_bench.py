@@ -75,8 +75,10 @@ def test_transient_control_bad_name():
 
 
 def test_decks_differ_in_the_start_include_only(tmp_path):
+    (tmp_path / "h.spice").write_text("* tt\n.temp 27\n.param vdd=1.8\n")
     start = trim_dac.deck(tmp_path / "h.spice", tmp_path / "n.spice", "echo", True)
     worker = trim_dac.deck(tmp_path / "h.spice", tmp_path / "n.spice", "echo", False)
+    assert ".temp 27" in start and ".param vdd=1.8" in start
     assert start.replace("loop_start.spice", "loop_state.spice") == worker
     assert start.rstrip().endswith(".end")
 

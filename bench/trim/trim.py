@@ -61,14 +61,16 @@ def code_params(code):
 # Every deck holds the same circuit in the same order, so one seed draws the same mismatch in each.
 # The header is written into the deck, so that the decks of one run differ in what they change.
 
-def deck(header, netlist, control):
-    return f"""* trim
+def deck(header, netlist, control, start="loop_start.spice", title="trim"):
+    """A loop-filter deck from the header's text; start names the file that sets the loop's start
+    state (bench/loop_state.spice takes it from parameters that the control section sets)."""
+    return f"""* {title}
 {header.rstrip()}
 .include {netlist}
 .param vdiff=-1m nsettle={LOOP_SETTLE} nshot={SHOT} navg=32
 .include {ROOT}/bench/offset_circuit.spice
 .include {ROOT}/bench/trim_code.spice
-.include {ROOT}/bench/loop_start.spice
+.include {ROOT}/bench/{start}
 .csparam nsettlec={{nsettle}} navgc={{navg}} vdiffc={{vdiff}}
 
 .control
