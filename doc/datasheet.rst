@@ -173,7 +173,7 @@ worst corner of tt, ss_cold (ss, 1.71 V, 0 C, high R and C) and ff_hot (ff,
      - 0.130 mm2
      - layout
 
-Every figure except the peak SNDR comes from the clean-clone CI run CI-7
+Every figure except the peak SNDR comes from the clean-clone CI run CI-8
 (README; the same figures as CI-5), in which each decision of the modulator
 bench was resolved at the strobe; the peak SNDR comes from ``make plots``. The model agreement was read
 on circuits whose comparator decisions the solver could still take; with

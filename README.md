@@ -30,11 +30,11 @@ block decks at the same corner on that netlist. Items still open are listed
 in `signoff/pending`, which every run prints. Only `SIGNOFF PASS` is signed
 off.
 
-Every figure below comes from the clean-clone CI run of commit 817bf0d
-("CI-7", `bash .ci/run` in a fresh clone with an empty HOME, 8 cores, nothing
-else running). It passed: SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN
-on `signoff/dsm.toml` with only `decisions_against_preamp` open, in 2883 s.
-Every row's figure is the one that CI-5 (commit b5968a4) and CI-6 read. The
+Every figure below comes from the clean-clone CI run of commit 362d61d
+("CI-8", `bash .ci/run` in a fresh clone, 8 cores, nothing else running; CI-7
+ran the same way with an empty HOME). It passed: SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN
+on `signoff/dsm.toml` with only `decisions_against_preamp` open, in 2646 s.
+Every row's figure is the one that CI-5 (commit b5968a4), CI-6 and CI-7 read. The
 runs before it are recorded under CI time below. The offsets are read with
 the loop-filter benches' step control, which misreads them against reltol
 1e-5 by up to 31 uV at 27 C and 136 uV at the drift points (the convergence
@@ -71,12 +71,12 @@ counted clocks. The modulator and full_scale runs put a breakpoint every
 400 ps from 3 to 17 ns after each strobe of the counted clocks, so the solver
 takes none of their decisions. model_agree's fifteen circuits run without
 them in CI, and their solver took 306 to 363 of 2560 decisions a corner
-against the preamp in CI-5 and CI-7. With the breakpoints (CI-4, commit 9fbbe07) the
+against the preamp in CI-5, CI-7 and CI-8. With the breakpoints (CI-4, commit 9fbbe07) the
 agreement read 0.78 %FS at every corner, with 1, 0 and 1 decisions against
 the preamp at tt, ss_cold and ff_hot (1.12 and 1.11 mV, the kick), but that
 run took 4583 s.
 
-The four planted faults were caught in CI-7: `tests/faults/c1_plates_short.patch`
+The four planted faults were caught in CI-8: `tests/faults/c1_plates_short.patch`
 (C1 with 23 unit plates a half in place of 33) makes `g1_input_swing` fail,
 `tests/faults/trim_count_short.patch` makes `trim_bench` report failed
 checks, `tests/faults/trim_msb_swapped.patch` makes `trim_span` fail, and
@@ -84,23 +84,26 @@ checks, `tests/faults/trim_msb_swapped.patch` makes `trim_span` fail, and
 
 ### CI time
 
-CI-7 took 2883 s of wall time and 366.9 CPU-minutes (the shell's `times`
-over every child) on 8 cores with nothing else running, inside the 4,200 s
-that a landing must keep and the 3,600 s aim. Its simulations printed
-20,697 CPU-s, so two cores would need at least 2.9 hours. Two things made
-it shorter than CI-6 (commit d6e870d, 3807 s, 464.3 CPU-minutes, 26,408
-CPU-s), and only the first is the project's:
+CI-8 (commit 362d61d) took 2646 s of wall time and 336.3 CPU-minutes (the
+shell's `times` over every child) on 8 cores with nothing else running,
+inside the 4,200 s that a landing must keep and the 3,600 s aim; CI-7
+(commit 817bf0d, the same benches) took 2883 s and 366.9 CPU-minutes. CI-8's
+simulations printed 19,028 CPU-s, so two cores would need at least 2.6
+hours. Two things made these runs shorter than CI-6 (commit d6e870d,
+3807 s, 464.3 CPU-minutes, 26,408 CPU-s), and only the first is the
+project's:
 
-- The faults took 182 s after the dsm rows, against 319 to 420 s: trim_dac
-  is one start run and five transients side by side, so
-  `trim_msb_swapped`'s reruns of it took at most 52 s against 145 s, and the
-  trim bench's checks run in three processes (74 s against 201 s for
-  `trim_count_short`).
-- Benches that did not change took 24 to 27% less CPU than in CI-6
-  (model_agree 6,320 against 8,291 CPU-s, modulator 2,686 against 3,546,
-  full_scale 1,437 against 1,961) with the same figures, and the loop-filter
-  decks 7 to 20% less, which points to the machine, not to the project. A
-  landing is still sized for runs as slow as CI-6's.
+- The faults took 182 and 183 s after the dsm rows, against 319 to 420 s:
+  trim_dac is one start run and five transients side by side, so
+  `trim_msb_swapped`'s reruns of it took at most 52 and 58 s against 145 s,
+  and the trim bench's checks run in three processes (74 and 54 s against
+  201 s for `trim_count_short`).
+- Benches that did not change took 22 to 39% less CPU in CI-8 than in CI-6
+  (model_agree 6,427 against 8,291 CPU-s, modulator 2,167 against 3,546,
+  full_scale 1,411 against 1,961) with the same figures, and the loop-filter
+  decks 8 to 34% less, which points to the machine, not to the project. A
+  landing is still sized for runs as slow as CI-6's, about 3,650 s for this
+  tree.
 
 The runs before them: CI-5 (commit b5968a4) took 3870 s; CI-4 (commit
 9fbbe07) carried the strobe breakpoints in model_agree's fifteen circuits as
@@ -110,7 +113,7 @@ other, Sparse 1.3, full_scale in one process) took 4439 s; CI-3 (commit
 3ac2c75, configurations under `make -j`) reached about 3,810 s but the trim
 flow's make took the jobserver and failed.
 
-The tables below are `tools/run_times.py` on CI-7's own folders: CPU is what
+The tables below are `tools/run_times.py` on CI-8's own folders: CPU is what
 each run's simulations printed, wall is summed over the runs of a bench, and
 runs without ngspice print no CPU line.
 
@@ -126,23 +129,23 @@ runs without ngspice print no CPU line.
 
 | Bench | Runs | CPU s of the simulations | Wall s, summed over runs | Longest run, s |
 |---|---|---|---|---|
-| spec/model_agree | 3 | 6320 | 3926 | 1333 |
-| spec/trim | 10 | 5777 | 4942 | 757 |
-| spec/modulator | 3 | 2686 | 3753 | 1324 |
-| spec/trim_carry | 20 | 1680 | 1744 | 108 |
-| spec/offset | 20 | 1379 | 1511 | 92 |
-| spec/full_scale | 1 | 1437 | 783 | 783 |
-| spec/model_sndr | 3 | 358 | 380 | 132 |
-| spec/trim_dac | 3 | 378 | 275 | 112 |
-| faults | 3 | 0 (3 runs print none) | 356 | 142 |
-| faults/trim_msb_swapped/run/spec/trim_dac | 3 | 343 | 145 | 52 |
-| faults/c1_plates_short/run/spec/model_sndr | 3 | 332 | 157 | 55 |
-| spec/trim_flow | 1 | 0 (1 runs print none) | 268 | 268 |
-| spec/trim_bench | 1 | 0 (1 runs print none) | 119 | 119 |
-| faults/trim_count_short/run/spec/trim_bench | 1 | 0 (1 runs print none) | 74 | 74 |
-| spec/noise | 3 | 7 | 13 | 7 |
+| spec/model_agree | 3 | 6427 | 3888 | 1302 |
+| spec/trim | 10 | 4783 | 4277 | 608 |
+| spec/modulator | 3 | 2167 | 2946 | 1084 |
+| spec/trim_carry | 20 | 1656 | 1710 | 95 |
+| spec/full_scale | 1 | 1411 | 752 | 752 |
+| spec/offset | 20 | 1198 | 1335 | 93 |
+| faults/trim_msb_swapped/run/spec/trim_dac | 3 | 420 | 160 | 58 |
+| spec/trim_dac | 3 | 350 | 228 | 84 |
+| faults | 3 | 0 (3 runs print none) | 325 | 138 |
+| spec/model_sndr | 3 | 309 | 269 | 95 |
+| faults/c1_plates_short/run/spec/model_sndr | 3 | 302 | 144 | 63 |
+| spec/trim_flow | 1 | 0 (1 runs print none) | 222 | 222 |
+| spec/trim_bench | 1 | 0 (1 runs print none) | 92 | 92 |
+| faults/trim_count_short/run/spec/trim_bench | 1 | 0 (1 runs print none) | 54 | 54 |
+| spec/noise | 3 | 5 | 7 | 3 |
 | spec/trim_reset | 1 | 0 (1 runs print none) | 0 | 0 |
-| all | 79 | 20697 | 18447 | |
+| all | 79 | 19028 | 16408 | |
 
 ### Changes timed for CI
 
