@@ -110,7 +110,9 @@ its trim DAC) from Magic's extraction with the other blocks on the schematic
 with estimated wire loads. Model figures come from the Python model with every
 parameter measured by block runs at the same corner on that netlist. The
 worst corner of tt, ss_cold (ss, 1.71 V, 0 C, high R and C) and ff_hot (ff,
-1.89 V, 85 C, low R and C) is given.
+1.89 V, 85 C, low R and C) is given. The model decides each bit on int2 at
+the strobe; the built comparator's response is not in it yet
+(``comparator_response`` in ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -123,11 +125,12 @@ worst corner of tt, ss_cold (ss, 1.71 V, 0 C, high R and C) and ff_hot (ff,
    * - SNDR in 4 kHz, -6 dBFS 1 kHz tone
      - at least 72 dB
      - 83.2 dB (85.6 tt, 85.6 ss_cold)
-     - model, ff_hot
+     - model deciding on int2 at the strobe, ff_hot; 74.5 dB with the built
+       comparator's measured response (design review)
    * - Peak SNDR
      -
      - 87.5 dB at -3 dBFS
-     - model, ss_cold
+     - same model, ss_cold
    * - Swing at G1's input, -6 dBFS tone
      - at most 80 mVpp
      - 69.0 mVpp

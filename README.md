@@ -57,8 +57,8 @@ table in the design notes; `loop_filter_step_control` in `signoff/pending`).
 | trim_carry (project) | above 0 uV | 70.5 to 109.8 uV | tt, 20 seeds, trim_carry bench | met |
 | trim_dac_settled, trim_dac_settled_seeds (project) | at most 5 uV | 3.43 uV at ff_hot, 0.97 uV over 20 seeds | 27 C | met |
 | noise | at most 8 uVrms | 6.33 uVrms (5.75 tt, 5.20 ff_hot) | ss_cold, 85 C, .noise estimate | met |
-| sndr | at least 72 dB | 83.16 dB (85.65 tt, 85.56 ss_cold) | ff_hot, -6 dBFS, model | met |
-| sndr_stretch (stretch) | at least 80 dB | 83.16 dB | ff_hot, model | met |
+| sndr | at least 72 dB | 83.16 dB (85.65 tt, 85.56 ss_cold) (74.5 dB at ff_hot with the comparator's measured response) | ff_hot, -6 dBFS, model | met |
+| sndr_stretch (stretch) | at least 80 dB | 83.16 dB | ff_hot, model | not shown for the built comparator (74.5 dB at ff_hot with its measured response) |
 | g1_input_swing | at most 80 mVpp | 69.0 mVpp (56.2 tt, 50.4 ss_cold) | ff_hot, model | met |
 | model_agreement | at most 2 %FS | 1.17 %FS (0.78 ss_cold, 0.78 ff_hot) | tt, circuits without strobe breakpoints | met, `model_agree_strobe_steps` pending |
 | full_scale_ff (project) | at most 2 %FS | 0 %FS (means 0.8125 and 0.40625) | ff_hot | met |
