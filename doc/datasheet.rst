@@ -176,8 +176,8 @@ the strobe; the built comparator's response is not in it yet
      - 0.130 mm2
      - layout
 
-Every figure except the peak SNDR comes from the clean-clone CI run CI-8
-(README; the same figures as CI-5), in which each decision of the modulator
+Every figure except the peak SNDR comes from the clean-clone CI run CI-9
+(README; the same figures as CI-5 to CI-8), in which each decision of the modulator
 bench was resolved at the strobe; the peak SNDR comes from ``make plots``. The model agreement was read
 on circuits whose comparator decisions the solver could still take; with
 every decision resolved (CI-4) it read 0.78 %FS at each corner (README). The trimmed

@@ -30,11 +30,11 @@ block decks at the same corner on that netlist. Items still open are listed
 in `signoff/pending`, which every run prints. Only `SIGNOFF PASS` is signed
 off.
 
-Every figure below comes from the clean-clone CI run of commit 362d61d
-("CI-8", `bash .ci/run` in a fresh clone, 8 cores, nothing else running; CI-7
+Every figure below comes from the clean-clone CI run of commit 37051ae
+("CI-9", `bash .ci/run` in a fresh clone, 8 cores, nothing else running; CI-7
 ran the same way with an empty HOME). It passed: SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN
-on `signoff/dsm.toml` with only `decisions_against_preamp` open, in 2646 s.
-Every row's figure is the one that CI-5 (commit b5968a4), CI-6 and CI-7 read. The
+on `signoff/dsm.toml` with only `decisions_against_preamp` open, in 3826 s.
+Every row's figure is the one that CI-5 (commit b5968a4), CI-6, CI-7 and CI-8 read. The
 runs before it are recorded under CI time below. The offsets are read with
 the loop-filter benches' step control, which misreads them against reltol
 1e-5 by up to 31 uV at 27 C and 136 uV at the drift points (the convergence
@@ -71,12 +71,12 @@ counted clocks. The modulator and full_scale runs put a breakpoint every
 400 ps from 3 to 17 ns after each strobe of the counted clocks, so the solver
 takes none of their decisions. model_agree's fifteen circuits run without
 them in CI, and their solver took 306 to 363 of 2560 decisions a corner
-against the preamp in CI-5, CI-7 and CI-8. With the breakpoints (CI-4, commit 9fbbe07) the
+against the preamp in CI-5, CI-7, CI-8 and CI-9. With the breakpoints (CI-4, commit 9fbbe07) the
 agreement read 0.78 %FS at every corner, with 1, 0 and 1 decisions against
 the preamp at tt, ss_cold and ff_hot (1.12 and 1.11 mV, the kick), but that
 run took 4583 s.
 
-The four planted faults were caught in CI-8: `tests/faults/c1_plates_short.patch`
+The four planted faults were caught in CI-9: `tests/faults/c1_plates_short.patch`
 (C1 with 23 unit plates a half in place of 33) makes `g1_input_swing` fail,
 `tests/faults/trim_count_short.patch` makes `trim_bench` report failed
 checks, `tests/faults/trim_msb_swapped.patch` makes `trim_span` fail, and
@@ -84,14 +84,18 @@ checks, `tests/faults/trim_msb_swapped.patch` makes `trim_span` fail, and
 
 ### CI time
 
-CI-8 (commit 362d61d) took 2646 s of wall time and 336.3 CPU-minutes (the
+CI-9 (commit 37051ae) took 3826 s of wall time and 494.6 CPU-minutes (the
 shell's `times` over every child) on 8 cores with nothing else running,
-inside the 4,200 s that a landing must keep and the 3,600 s aim; CI-7
-(commit 817bf0d, the same benches) took 2883 s and 366.9 CPU-minutes. CI-8's
-simulations printed 19,028 CPU-s, so two cores would need at least 2.6
-hours. Two things made these runs shorter than CI-6 (commit d6e870d,
-3807 s, 464.3 CPU-minutes, 26,408 CPU-s), and only the first is the
-project's:
+inside the 4,200 s that a landing must keep but over the 3,600 s aim. Its
+simulations printed 28,309 CPU-s, so two cores would need at least 3.9
+hours. Since CI-8 (commit 362d61d, 2646 s, 336.3 CPU-minutes, 19,028
+CPU-s) only the README, the datasheet and the pending list's text changed:
+the same decks took 49% more CPU (model_agree 7,934 against 6,427 CPU-s, trim 8,248 against 4,783,
+modulator 3,374 against 2,167) with the same figures, so the spread of the
+two runs is the machine's. CI-9 is slower than CI-6 (commit d6e870d,
+3807 s, 464.3 CPU-minutes, 26,408 CPU-s), whose benches were heavier; CI-7
+(commit 817bf0d) took 2883 s and 366.9 CPU-minutes. Two things made CI-7
+and CI-8 shorter than CI-6, and only the first is the project's:
 
 - The faults took 182 and 183 s after the dsm rows, against 319 to 420 s:
   trim_dac is one start run and five transients side by side, so
@@ -101,9 +105,9 @@ project's:
 - Benches that did not change took 22 to 39% less CPU in CI-8 than in CI-6
   (model_agree 6,427 against 8,291 CPU-s, modulator 2,167 against 3,546,
   full_scale 1,411 against 1,961) with the same figures, and the loop-filter
-  decks 8 to 34% less, which points to the machine, not to the project. A
-  landing is still sized for runs as slow as CI-6's, about 3,650 s for this
-  tree.
+  decks 8 to 34% less, which points to the machine, not to the project.
+  CI-9 then ran this tree at 3826 s: a landing is sized for the slowest
+  machine seen, not for CI-8's.
 
 The runs before them: CI-5 (commit b5968a4) took 3870 s; CI-4 (commit
 9fbbe07) carried the strobe breakpoints in model_agree's fifteen circuits as
@@ -113,7 +117,7 @@ other, Sparse 1.3, full_scale in one process) took 4439 s; CI-3 (commit
 3ac2c75, configurations under `make -j`) reached about 3,810 s but the trim
 flow's make took the jobserver and failed.
 
-The tables below are `tools/run_times.py` on CI-8's own folders: CPU is what
+The tables below are `tools/run_times.py` on CI-9's own folders: CPU is what
 each run's simulations printed, wall is summed over the runs of a bench, and
 runs without ngspice print no CPU line.
 
@@ -121,31 +125,31 @@ runs without ngspice print no CPU line.
 
 | Bench | Runs | CPU s of the simulations | Wall s, summed over runs | Longest run, s |
 |---|---|---|---|---|
-| spec/core_gain | 3 | 0 (3 runs print none) | 56 | 19 |
-| faults | 1 | 0 (1 runs print none) | 46 | 46 |
-| all | 4 | 0 | 103 | |
+| spec/core_gain | 3 | 0 (3 runs print none) | 62 | 22 |
+| faults | 1 | 0 (1 runs print none) | 52 | 52 |
+| all | 4 | 0 | 114 | |
 
 `build/signoff/dsm`:
 
 | Bench | Runs | CPU s of the simulations | Wall s, summed over runs | Longest run, s |
 |---|---|---|---|---|
-| spec/model_agree | 3 | 6427 | 3888 | 1302 |
-| spec/trim | 10 | 4783 | 4277 | 608 |
-| spec/modulator | 3 | 2167 | 2946 | 1084 |
-| spec/trim_carry | 20 | 1656 | 1710 | 95 |
-| spec/full_scale | 1 | 1411 | 752 | 752 |
-| spec/offset | 20 | 1198 | 1335 | 93 |
-| faults/trim_msb_swapped/run/spec/trim_dac | 3 | 420 | 160 | 58 |
-| spec/trim_dac | 3 | 350 | 228 | 84 |
-| faults | 3 | 0 (3 runs print none) | 325 | 138 |
-| spec/model_sndr | 3 | 309 | 269 | 95 |
-| faults/c1_plates_short/run/spec/model_sndr | 3 | 302 | 144 | 63 |
-| spec/trim_flow | 1 | 0 (1 runs print none) | 222 | 222 |
-| spec/trim_bench | 1 | 0 (1 runs print none) | 92 | 92 |
-| faults/trim_count_short/run/spec/trim_bench | 1 | 0 (1 runs print none) | 54 | 54 |
-| spec/noise | 3 | 5 | 7 | 3 |
+| spec/trim | 10 | 8248 | 7651 | 884 |
+| spec/model_agree | 3 | 7934 | 5113 | 1722 |
+| spec/modulator | 3 | 3374 | 4540 | 1559 |
+| spec/trim_carry | 20 | 2470 | 2540 | 161 |
+| spec/offset | 20 | 2018 | 2196 | 136 |
+| spec/full_scale | 1 | 2123 | 1110 | 1110 |
+| spec/trim_dac | 3 | 656 | 497 | 192 |
+| spec/model_sndr | 3 | 606 | 504 | 191 |
+| faults/trim_msb_swapped/run/spec/trim_dac | 3 | 467 | 178 | 70 |
+| faults/c1_plates_short/run/spec/model_sndr | 3 | 404 | 187 | 81 |
+| faults | 3 | 0 (3 runs print none) | 383 | 163 |
+| spec/trim_flow | 1 | 0 (1 runs print none) | 280 | 280 |
+| spec/trim_bench | 1 | 0 (1 runs print none) | 109 | 109 |
+| faults/trim_count_short/run/spec/trim_bench | 1 | 0 (1 runs print none) | 71 | 71 |
+| spec/noise | 3 | 9 | 22 | 8 |
 | spec/trim_reset | 1 | 0 (1 runs print none) | 0 | 0 |
-| all | 79 | 19028 | 16408 | |
+| all | 79 | 28309 | 25382 | |
 
 ### Changes timed for CI
 
