@@ -94,7 +94,12 @@ the same decks took 49% more CPU (model_agree 7,934 against 6,427 CPU-s, trim 8,
 modulator 3,374 against 2,167) with the same figures, so the spread of the
 two runs is the machine's. CI-9 is slower than CI-6 (commit d6e870d,
 3807 s, 464.3 CPU-minutes, 26,408 CPU-s), whose benches were heavier; CI-7
-(commit 817bf0d) took 2883 s and 366.9 CPU-minutes. Two things made CI-7
+(commit 817bf0d) took 2883 s and 366.9 CPU-minutes. CI-10 (commit 17ea8ec,
+README, datasheet and pending text only after CI-9) took 2848 s and 366.5
+CPU-minutes, 20,923 CPU-s in the simulations (model_agree 6,332, trim 5,691,
+modulator 2,498, trim_carry 2,100, full_scale 1,750, offset 1,161, trim_dac
+367, model_sndr 365; faults 152 s after the dsm rows), with the same
+figures. Two things made CI-7
 and CI-8 shorter than CI-6, and only the first is the project's:
 
 - The faults took 182 and 183 s after the dsm rows, against 319 to 420 s:
